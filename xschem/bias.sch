@@ -1,0 +1,380 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {20 uA reference diode} -100 672 0 0 0.25 0.25 {}
+T {20 uA always} 260 672 0 0 0.25 0.25 {}
+T {20 uA more in the fast mode} 620 672 0 0 0.25 0.25 {}
+T {mode switch, halves every ota
+current when low} 620 372 0 0 0.25 0.25 {}
+T {tail line diode, 1:8 to the tails} 260 72 0 0 0.25 0.25 {}
+T {source line diode, 1:2 to the
+folded-cascode sources} 1340 72 0 0 0.25 0.25 {}
+T {sink line copies the tail current
+plus the source current, so the
+sinks track both} 1700 72 0 0 0.25 0.25 {}
+T {sink line diode, 70 percent of the
+sink current} 1700 672 0 0 0.25 0.25 {}
+T {weak diode puts vbnc near 0.83 V,
+sink vds 0.35 V} 2420 672 0 0 0.25 0.25 {}
+T {weak diode puts vbpc 0.9 V below
+vdd} 2780 72 0 0 0.25 0.25 {}
+T {cmfb tail line, 1:5} 3140 672 0 0 0.25 0.25 {}
+T {wire estimate} -340 840 0 0 0.4 0.4 {}
+N -20 600 -60 600 {lab=ibias}
+N 20 570 20 550 {lab=ibias}
+N 20 630 20 650 {lab=vss}
+N 20 600 20 630 {lab=vss}
+N 340 600 300 600 {lab=ibias}
+N 380 570 380 550 {lab=vbpt}
+N 380 630 380 650 {lab=vss}
+N 380 600 380 630 {lab=vss}
+N 700 600 660 600 {lab=ibias}
+N 740 570 740 550 {lab=pb}
+N 740 630 740 650 {lab=vss}
+N 740 600 740 630 {lab=vss}
+N 700 300 660 300 {lab=mode}
+N 740 270 740 250 {lab=vbpt}
+N 740 330 740 350 {lab=pb}
+N 740 300 820 300 {lab=vss}
+N 340 0 300 0 {lab=vbpt}
+N 380 30 380 50 {lab=vbpt}
+N 380 -30 380 -50 {lab=vdd}
+N 380 0 380 -30 {lab=vdd}
+N 1060 0 1020 0 {lab=vbpt}
+N 1100 30 1100 50 {lab=nx}
+N 1100 -30 1100 -50 {lab=vdd}
+N 1100 0 1100 -30 {lab=vdd}
+N 1060 600 1020 600 {lab=nx}
+N 1100 570 1100 550 {lab=nx}
+N 1100 630 1100 650 {lab=vss}
+N 1100 600 1100 630 {lab=vss}
+N 1420 600 1380 600 {lab=nx}
+N 1460 570 1460 550 {lab=vbps}
+N 1460 630 1460 650 {lab=vss}
+N 1460 600 1460 630 {lab=vss}
+N 1420 0 1380 0 {lab=vbps}
+N 1460 30 1460 50 {lab=vbps}
+N 1460 -30 1460 -50 {lab=vdd}
+N 1460 0 1460 -30 {lab=vdd}
+N 1780 0 1740 0 {lab=vbpt}
+N 1820 30 1820 50 {lab=vbn}
+N 1820 -30 1820 -50 {lab=vdd}
+N 1820 0 1820 -30 {lab=vdd}
+N 2140 0 2100 0 {lab=vbps}
+N 2180 30 2180 50 {lab=vbn}
+N 2180 -30 2180 -50 {lab=vdd}
+N 2180 0 2180 -30 {lab=vdd}
+N 1780 600 1740 600 {lab=vbn}
+N 1820 570 1820 550 {lab=vbn}
+N 1820 630 1820 650 {lab=vss}
+N 1820 600 1820 630 {lab=vss}
+N 2500 0 2460 0 {lab=vbpt}
+N 2540 30 2540 50 {lab=vbnc}
+N 2540 -30 2540 -50 {lab=vdd}
+N 2540 0 2540 -30 {lab=vdd}
+N 2500 600 2460 600 {lab=vbnc}
+N 2540 570 2540 550 {lab=vbnc}
+N 2540 630 2540 650 {lab=vss}
+N 2540 600 2540 630 {lab=vss}
+N 2860 600 2820 600 {lab=nx}
+N 2900 570 2900 550 {lab=vbpc}
+N 2900 630 2900 650 {lab=vss}
+N 2900 600 2900 630 {lab=vss}
+N 2860 0 2820 0 {lab=vbpc}
+N 2900 30 2900 50 {lab=vbpc}
+N 2900 -30 2900 -50 {lab=vdd}
+N 2900 0 2900 -30 {lab=vdd}
+N 3220 0 3180 0 {lab=vbpt}
+N 3260 30 3260 50 {lab=vbc}
+N 3260 -30 3260 -50 {lab=vdd}
+N 3260 0 3260 -30 {lab=vdd}
+N 3220 600 3180 600 {lab=vbc}
+N 3260 570 3260 550 {lab=vbc}
+N 3260 630 3260 650 {lab=vss}
+N 3260 600 3260 630 {lab=vss}
+N 0 890 0 870 {lab=vbpt}
+N 0 950 0 970 {lab=vss}
+N 120 890 120 870 {lab=vbps}
+N 120 950 120 970 {lab=vss}
+N 240 890 240 870 {lab=vbpc}
+N 240 950 240 970 {lab=vss}
+N 360 890 360 870 {lab=vbn}
+N 360 950 360 970 {lab=vss}
+N 480 890 480 870 {lab=vbnc}
+N 480 950 480 970 {lab=vss}
+N 600 890 600 870 {lab=vbc}
+N 600 950 600 970 {lab=vss}
+N 720 890 720 870 {lab=pb}
+N 720 950 720 970 {lab=vss}
+N 840 890 840 870 {lab=nx}
+N 840 950 840 970 {lab=vss}
+C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=ibias}
+C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=mode}
+C {devices/opin.sym} -340 80 0 0 {name=p3 lab=vbpt}
+C {devices/opin.sym} -340 120 0 0 {name=p4 lab=vbps}
+C {devices/opin.sym} -340 160 0 0 {name=p5 lab=vbpc}
+C {devices/opin.sym} -340 200 0 0 {name=p6 lab=vbn}
+C {devices/opin.sym} -340 240 0 0 {name=p7 lab=vbnc}
+C {devices/opin.sym} -340 280 0 0 {name=p8 lab=vbc}
+C {devices/iopin.sym} -340 320 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -340 360 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=nref
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -60 600 0 0 {name=l1 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 550 2 0 {name=l2 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 650 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=nma
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l4 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 380 550 2 0 {name=l5 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 380 650 2 0 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=nmb
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l7 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 740 550 2 0 {name=l8 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 740 650 2 0 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=nsw
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 660 300 0 0 {name=l10 sig_type=std_logic lab=mode}
+C {devices/lab_pin.sym} 740 250 2 0 {name=l11 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 740 350 2 0 {name=l12 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 300 2 0 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=pt
+l=4u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=14.56p ad=12.16p ps=83.64u pd=67.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l14 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 380 50 2 0 {name=l15 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 380 -50 2 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=px
+l=4u
+w=64u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=14.56p ad=12.16p ps=83.64u pd=67.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 1100 50 2 0 {name=l18 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1100 -50 2 0 {name=l19 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 600 0 0 {name=nx
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l20 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1100 550 2 0 {name=l21 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1100 650 2 0 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=nx2
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l23 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1460 550 2 0 {name=l24 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 1460 650 2 0 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=ps
+l=6u
+w=60u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=14.4p ad=11.4p ps=82.88u pd=62.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l26 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 1460 50 2 0 {name=l27 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 1460 -50 2 0 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=pnt
+l=4u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l29 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 1820 50 2 0 {name=l30 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1820 -50 2 0 {name=l31 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=pns
+l=6u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2100 0 0 0 {name=l32 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 2180 50 2 0 {name=l33 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2180 -50 2 0 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=nsk
+l=8u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l35 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1820 650 2 0 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=pnc
+l=4u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2460 0 0 0 {name=l38 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 2540 50 2 0 {name=l39 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 2540 -50 2 0 {name=l40 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 600 0 0 {name=ncb
+l=4u
+w=0.65u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.221p ad=0.221p ps=1.98u pd=1.98u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2460 600 0 0 {name=l41 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 2540 550 2 0 {name=l42 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 2540 650 2 0 {name=l43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 600 0 0 {name=npc
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2820 600 0 0 {name=l44 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 2900 550 2 0 {name=l45 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2900 650 2 0 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=pcb
+l=3u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2900 -50 2 0 {name=l49 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 0 0 {name=pc
+l=4u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l50 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 3260 50 2 0 {name=l51 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 3260 -50 2 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 600 0 0 {name=nc
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l53 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 3260 550 2 0 {name=l54 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 3260 650 2 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 0 920 0 0 {name=CW1
+m=1
+value=30f}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l56 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 120 920 0 0 {name=CW2
+m=1
+value=30f}
+C {devices/lab_pin.sym} 120 870 0 0 {name=l58 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 120 970 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 240 920 0 0 {name=CW3
+m=1
+value=30f}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l60 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 240 970 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 360 920 0 0 {name=CW4
+m=1
+value=30f}
+C {devices/lab_pin.sym} 360 870 0 0 {name=l62 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 360 970 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 480 920 0 0 {name=CW5
+m=1
+value=30f}
+C {devices/lab_pin.sym} 480 870 0 0 {name=l64 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 480 970 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 920 0 0 {name=CW6
+m=1
+value=30f}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l66 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 720 920 0 0 {name=CW7
+m=1
+value=10f}
+C {devices/lab_pin.sym} 720 870 0 0 {name=l68 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 720 970 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 840 920 0 0 {name=CW8
+m=1
+value=10f}
+C {devices/lab_pin.sym} 840 870 0 0 {name=l70 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 840 970 0 0 {name=l71 sig_type=std_logic lab=vss}

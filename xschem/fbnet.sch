@@ -1,0 +1,173 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {R2 = 12k, resistor noise 68 uV in
+band} 260 72 0 0 0.25 0.25 {}
+T {C1 base, two plates reversed for
+symmetry, the ota input adds the
+rest} 980 72 0 0 0.25 0.25 {}
+T {bank switch at 0.32 V, a few ohm
+against 180 pF} 260 672 0 0 0.25 0.25 {}
+T {slow-mode bank, moves p by four} 980 372 0 0 0.25 0.25 {}
+T {wire estimate} -340 840 0 0 0.4 0.4 {}
+N -20 0 -60 0 {lab=mode}
+N 20 30 20 50 {lab=modeb}
+N 20 -30 20 -50 {lab=vdd}
+N 20 0 20 -30 {lab=vdd}
+N -20 300 -60 300 {lab=mode}
+N 20 270 20 250 {lab=modeb}
+N 20 330 20 350 {lab=vss}
+N 20 300 20 330 {lab=vss}
+N 360 -30 360 -50 {lab=outp}
+N 360 30 360 50 {lab=sumn}
+N 360 270 360 250 {lab=outn}
+N 360 330 360 350 {lab=sump}
+N 1080 -30 1080 -50 {lab=sump}
+N 1080 30 1080 50 {lab=sumn}
+N 1440 -30 1440 -50 {lab=sumn}
+N 1440 30 1440 50 {lab=sump}
+N 340 600 300 600 {lab=modeb}
+N 380 570 380 550 {lab=sump}
+N 380 630 380 650 {lab=bp}
+N 380 600 460 600 {lab=vss}
+N 740 600 780 600 {lab=modeb}
+N 700 570 700 550 {lab=sumn}
+N 700 630 700 650 {lab=bn}
+N 700 600 620 600 {lab=vss}
+N 1080 270 1080 250 {lab=bp}
+N 1080 330 1080 350 {lab=bn}
+N 1440 270 1440 250 {lab=bn}
+N 1440 330 1440 350 {lab=bp}
+N 0 890 0 870 {lab=bp}
+N 0 950 0 970 {lab=vss}
+N 120 890 120 870 {lab=bn}
+N 120 950 120 970 {lab=vss}
+N 240 890 240 870 {lab=modeb}
+N 240 950 240 970 {lab=vss}
+C {devices/iopin.sym} -340 0 0 0 {name=p1 lab=outp}
+C {devices/iopin.sym} -340 40 0 0 {name=p2 lab=outn}
+C {devices/iopin.sym} -340 80 0 0 {name=p3 lab=sump}
+C {devices/iopin.sym} -340 120 0 0 {name=p4 lab=sumn}
+C {devices/ipin.sym} -340 160 0 0 {name=p5 lab=mode}
+C {devices/iopin.sym} -340 200 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -340 240 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=mip
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=mode}
+C {devices/lab_pin.sym} 20 50 2 0 {name=l2 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 20 -50 2 0 {name=l3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=min
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -60 300 0 0 {name=l4 sig_type=std_logic lab=mode}
+C {devices/lab_pin.sym} 20 250 2 0 {name=l5 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 20 350 2 0 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 360 0 0 0 {name=r2p
+w=1e-6
+l=1747e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 360 -50 0 0 {name=l7 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 360 50 0 0 {name=l8 sig_type=std_logic lab=sumn}
+C {sg13g2_pr/rsil.sym} 360 300 0 0 {name=r2n
+w=1e-6
+l=1747e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 360 250 0 0 {name=l9 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 360 350 0 0 {name=l10 sig_type=std_logic lab=sump}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=c1a
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -50 0 0 {name=l11 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 1080 50 0 0 {name=l12 sig_type=std_logic lab=sumn}
+C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=c1b
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -50 0 0 {name=l13 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 1440 50 0 0 {name=l14 sig_type=std_logic lab=sump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=swp
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l15 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 380 550 2 0 {name=l16 sig_type=std_logic lab=sump}
+C {devices/lab_pin.sym} 380 650 2 0 {name=l17 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 460 600 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 1 {name=swn
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 780 600 2 0 {name=l19 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 700 550 0 0 {name=l20 sig_type=std_logic lab=sumn}
+C {devices/lab_pin.sym} 700 650 0 0 {name=l21 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=c2a
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=24
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1080 350 0 0 {name=l24 sig_type=std_logic lab=bn}
+C {sg13g2_pr/cap_cmim.sym} 1440 300 0 0 {name=c2b
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=24
+spiceprefix=X}
+C {devices/lab_pin.sym} 1440 250 0 0 {name=l25 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1440 350 0 0 {name=l26 sig_type=std_logic lab=bp}
+C {devices/capa.sym} 0 920 0 0 {name=CW1
+m=1
+value=20f}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l27 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 120 920 0 0 {name=CW2
+m=1
+value=20f}
+C {devices/lab_pin.sym} 120 870 0 0 {name=l29 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 120 970 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 240 920 0 0 {name=CW3
+m=1
+value=5f}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l31 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 240 970 0 0 {name=l32 sig_type=std_logic lab=vss}
