@@ -14,8 +14,8 @@ xch6 inp6 inn6 seq6 sump sumn vdd vss commutator
 xch7 inp7 inn7 seq7 sump sumn vdd vss commutator
 
 xfb outp outn sump sumn mode vdd vss fbnet
-xota sump sumn outp outn cmc vbpt vbps vbpc vbn vbnc mode vdd vss ota
+xota sump sumn outp outn cmc vbpt vbps vbpo vbn vbnc mode vdd vss ota
 xcm outp outn vcm cmc vbc vdd vss cmfb
-xbias ibias mode vbpt vbps vbpc vbn vbnc vbc vdd vss bias
+xbias ibias mode vbpt vbps vbpo vbn vbnc vbc vdd vss bias
 
 .ends skamix

@@ -7,8 +7,8 @@ E {}
 T {20 uA reference diode} -100 672 0 0 0.25 0.25 {}
 T {20 uA always} 260 672 0 0 0.25 0.25 {}
 T {20 uA more in the fast mode} 620 672 0 0 0.25 0.25 {}
-T {mode switch, halves every ota
-current when low} 620 372 0 0 0.25 0.25 {}
+T {mode switch, halves the input
+stage and cmfb currents when low} 620 372 0 0 0.25 0.25 {}
 T {tail line diode, 1:8 to the tails} 260 72 0 0 0.25 0.25 {}
 T {source line diode, 1:2 to the
 folded-cascode sources} 1340 72 0 0 0.25 0.25 {}
@@ -17,10 +17,11 @@ plus the source current, so the
 sinks track both} 1700 72 0 0 0.25 0.25 {}
 T {sink line diode, 70 percent of the
 sink current} 1700 672 0 0 0.25 0.25 {}
-T {weak diode puts vbnc near 0.83 V,
-sink vds 0.35 V} 2420 672 0 0 0.25 0.25 {}
-T {weak diode puts vbpc 0.9 V below
-vdd} 2780 72 0 0 0.25 0.25 {}
+T {short diode tracks the cascode,
+vbnc near 0.7 V} 2420 672 0 0 0.25 0.25 {}
+T {output load line, a third of the
+tail density, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
+T {20 uA in both modes} 2780 672 0 0 0.25 0.25 {}
 T {cmfb tail line, 1:5} 3140 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 600 -60 600 {lab=ibias}
@@ -80,11 +81,11 @@ N 2540 570 2540 550 {lab=vbnc}
 N 2540 630 2540 650 {lab=vss}
 N 2540 600 2540 630 {lab=vss}
 N 2860 600 2820 600 {lab=nx}
-N 2900 570 2900 550 {lab=vbpc}
+N 2900 570 2900 550 {lab=vbpo}
 N 2900 630 2900 650 {lab=vss}
 N 2900 600 2900 630 {lab=vss}
-N 2860 0 2820 0 {lab=vbpc}
-N 2900 30 2900 50 {lab=vbpc}
+N 2860 0 2820 0 {lab=vbpo}
+N 2900 30 2900 50 {lab=vbpo}
 N 2900 -30 2900 -50 {lab=vdd}
 N 2900 0 2900 -30 {lab=vdd}
 N 3220 0 3180 0 {lab=vbpt}
@@ -99,7 +100,7 @@ N 0 890 0 870 {lab=vbpt}
 N 0 950 0 970 {lab=vss}
 N 120 890 120 870 {lab=vbps}
 N 120 950 120 970 {lab=vss}
-N 240 890 240 870 {lab=vbpc}
+N 240 890 240 870 {lab=vbpo}
 N 240 950 240 970 {lab=vss}
 N 360 890 360 870 {lab=vbn}
 N 360 950 360 970 {lab=vss}
@@ -115,7 +116,7 @@ C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=mode}
 C {devices/opin.sym} -340 80 0 0 {name=p3 lab=vbpt}
 C {devices/opin.sym} -340 120 0 0 {name=p4 lab=vbps}
-C {devices/opin.sym} -340 160 0 0 {name=p5 lab=vbpc}
+C {devices/opin.sym} -340 160 0 0 {name=p5 lab=vbpo}
 C {devices/opin.sym} -340 200 0 0 {name=p6 lab=vbn}
 C {devices/opin.sym} -340 240 0 0 {name=p7 lab=vbnc}
 C {devices/opin.sym} -340 280 0 0 {name=p8 lab=vbc}
@@ -255,7 +256,7 @@ C {devices/lab_pin.sym} 2100 0 0 0 {name=l32 sig_type=std_logic lab=vbps}
 C {devices/lab_pin.sym} 2180 50 2 0 {name=l33 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2180 -50 2 0 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=nsk
-l=8u
+l=3.4u
 w=10u
 ng=2
 m=1
@@ -268,51 +269,51 @@ C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 650 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=pnc
 l=4u
-w=16u
-ng=2
+w=40u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+as=8.8p ad=8.8p ps=50.2u pd=50.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2460 0 0 0 {name=l38 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 2460 0 0 0 {name=l38 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2540 50 2 0 {name=l39 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 -50 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 600 0 0 {name=ncb
-l=4u
-w=0.65u
+l=0.5u
+w=0.22u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.221p ad=0.221p ps=1.98u pd=1.98u
+as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 600 0 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 550 2 0 {name=l42 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 650 2 0 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 600 0 0 {name=npc
-l=1u
-w=2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 600 0 0 {name=no
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2820 600 0 0 {name=l44 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 2900 550 2 0 {name=l45 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2820 600 0 0 {name=l44 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2900 550 2 0 {name=l45 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 650 2 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=pcb
-l=3u
-w=4u
-ng=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=po
+l=4u
+w=120u
+ng=15
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=24p ad=24p ps=134u pd=134u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpo}
+C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 -50 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 0 0 {name=pc
 l=4u
@@ -351,7 +352,7 @@ C {devices/lab_pin.sym} 120 970 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 240 920 0 0 {name=CW3
 m=1
 value=30f}
-C {devices/lab_pin.sym} 240 870 0 0 {name=l60 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l60 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 240 970 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 360 920 0 0 {name=CW4
 m=1

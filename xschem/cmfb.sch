@@ -7,7 +7,7 @@ E {}
 T {100k sense, light load beside R2} -100 72 0 0 0.25 0.25 {}
 T {0.94 pF bypass, keeps the sense
 flat past the cm crossover} -100 372 0 0 0.25 0.25 {}
-T {60 uA tail, halves with the mode
+T {50 uA tail, halves with the mode
 like the ota} 260 1272 0 0 0.25 0.25 {}
 T {nmos input, 0.6 V leaves no room
 for a pmos pair} 260 972 0 0 0.25 0.25 {}
@@ -15,7 +15,7 @@ T {diode loads keep the error
 amplifier wideband} 260 672 0 0 0.25 0.25 {}
 T {times three into the cmc diode,
 raises the cmc pole} 980 672 0 0 0.25 0.25 {}
-T {cmc diode, 4:3 to the common-mode
+T {cmc diode, 5:7 to the common-mode
 sinks} 980 972 0 0 0.25 0.25 {}
 T {wire estimate} -340 1440 0 0 0.4 0.4 {}
 N 0 -30 0 -50 {lab=outp}
@@ -182,13 +182,13 @@ C {devices/lab_pin.sym} 1020 600 0 0 {name=l26 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1100 650 2 0 {name=l27 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 550 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 900 0 0 {name=nd
-l=4u
-w=15u
-ng=3
+l=3u
+w=25u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.6p ad=3.6p ps=21.44u pd=21.44u
+as=5.5p ad=5.5p ps=32.2u pd=32.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l29 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 850 2 0 {name=l30 sig_type=std_logic lab=cmc}

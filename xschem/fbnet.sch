@@ -12,6 +12,8 @@ rest} 980 72 0 0 0.25 0.25 {}
 T {bank switch at 0.32 V, a few ohm
 against 180 pF} 260 672 0 0 0.25 0.25 {}
 T {slow-mode bank, moves p by four} 980 372 0 0 0.25 0.25 {}
+T {parks the idle bank at vss in the
+fast mode, so no plate floats} 980 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=mode}
 N 20 30 20 50 {lab=modeb}
@@ -171,3 +173,37 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 240 870 0 0 {name=l31 sig_type=std_logic lab=modeb}
 C {devices/lab_pin.sym} 240 970 0 0 {name=l32 sig_type=std_logic lab=vss}
+N 1060 600 1020 600 {lab=mode}
+N 1100 570 1100 550 {lab=bp}
+N 1100 630 1100 650 {lab=vss}
+N 1100 600 1180 600 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 600 0 0 {name=pkp
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l33 sig_type=std_logic lab=mode}
+C {devices/lab_pin.sym} 1100 550 2 0 {name=l34 sig_type=std_logic lab=bp}
+C {devices/lab_pin.sym} 1100 650 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 600 2 0 {name=l36 sig_type=std_logic lab=vss}
+N 1460 600 1500 600 {lab=mode}
+N 1420 570 1420 550 {lab=bn}
+N 1420 630 1420 650 {lab=vss}
+N 1420 600 1340 600 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 1 {name=pkn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1500 600 2 0 {name=l37 sig_type=std_logic lab=mode}
+C {devices/lab_pin.sym} 1420 550 0 0 {name=l38 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 1420 650 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1340 600 0 0 {name=l40 sig_type=std_logic lab=vss}

@@ -14,21 +14,21 @@ T {1.1k slow-mode degeneration, Gm a
 quarter of the fast mode} 980 972 0 0 0.25 0.25 {}
 T {shorts the degeneration in the
 fast mode, about 50 ohm} 980 72 0 0 0.25 0.25 {}
-T {0.29 mA sink, 0.3 V overdrive, 840
-um2 for offset and 1/f} 260 972 0 0 0.25 0.25 {}
+T {0.29 mA sink, 360 um2, overdrive
+near 0.22 V for room at 1.08 V} 260 972 0 0 0.25 0.25 {}
 T {common-mode share of the sink,
-short for a fast cmfb pole} 260 672 0 0 0.25 0.25 {}
-T {nmos cascode, 80 uA} 1340 672 0 0 0.25 0.25 {}
+small area for a fast cmfb pole} 260 672 0 0 0.25 0.25 {}
+T {nmos cascode, 80 uA, wide for room} 1340 672 0 0 0.25 0.25 {}
 T {80 uA source, 0.3 V overdrive, 720
-um2 for offset and 1/f} 1340 72 0 0 0.25 0.25 {}
-T {pmos cascode} 1340 372 0 0 0.25 0.25 {}
-T {class-A stage, gate near 0.6 V
-keeps the nmos cascode saturated} 2420 972 0 0 0.25 0.25 {}
-T {0.2 mA load, mirrors the tail line} 2420 72 0 0 0.25 0.25 {}
+um2, no cascode for room at 1.08 V} 1340 72 0 0 0.25 0.25 {}
+T {class-A stage, low overdrive so
+the output reaches 0.4 V at ss_hot} 2420 972 0 0 0.25 0.25 {}
+T {0.12 mA load at low overdrive,
+reaches 0.8 V at 1.08 V, both modes} 2420 72 0 0 0.25 0.25 {}
 T {400 ohm nulling resistor, zero
 beyond the loop crossover} 2060 372 0 0 0.25 0.25 {}
-T {53 pF miller, sets wu = 9.6 MHz
-with the 3.6 mS input stage} 2060 672 0 0 0.25 0.25 {}
+T {53 pF miller, sets the loop
+crossover with the input stage gm} 2060 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 1140 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=mode}
 N 20 30 20 50 {lab=modeb}
@@ -85,21 +85,13 @@ N 1780 570 1780 550 {lab=ob}
 N 1780 630 1780 650 {lab=fb}
 N 1780 600 1700 600 {lab=vss}
 N 1420 0 1380 0 {lab=vbps}
-N 1460 30 1460 50 {lab=ta}
+N 1460 30 1460 50 {lab=oa}
 N 1460 -30 1460 -50 {lab=vdd}
 N 1460 0 1460 -30 {lab=vdd}
 N 1820 0 1860 0 {lab=vbps}
-N 1780 30 1780 50 {lab=tb}
+N 1780 30 1780 50 {lab=ob}
 N 1780 -30 1780 -50 {lab=vdd}
 N 1780 0 1780 -30 {lab=vdd}
-N 1420 300 1380 300 {lab=vbpc}
-N 1460 330 1460 350 {lab=oa}
-N 1460 270 1460 250 {lab=ta}
-N 1460 300 1540 300 {lab=vdd}
-N 1820 300 1860 300 {lab=vbpc}
-N 1780 330 1780 350 {lab=ob}
-N 1780 270 1780 250 {lab=tb}
-N 1780 300 1700 300 {lab=vdd}
 N 2500 900 2460 900 {lab=oa}
 N 2540 870 2540 850 {lab=outp}
 N 2540 930 2540 950 {lab=vss}
@@ -108,11 +100,11 @@ N 2900 900 2940 900 {lab=ob}
 N 2860 870 2860 850 {lab=outn}
 N 2860 930 2860 950 {lab=vss}
 N 2860 900 2860 930 {lab=vss}
-N 2500 0 2460 0 {lab=vbpt}
+N 2500 0 2460 0 {lab=vbpo}
 N 2540 30 2540 50 {lab=outp}
 N 2540 -30 2540 -50 {lab=vdd}
 N 2540 0 2540 -30 {lab=vdd}
-N 2900 0 2940 0 {lab=vbpt}
+N 2900 0 2940 0 {lab=vbpo}
 N 2860 30 2860 50 {lab=outn}
 N 2860 -30 2860 -50 {lab=vdd}
 N 2860 0 2860 -30 {lab=vdd}
@@ -144,10 +136,6 @@ N 960 1190 960 1170 {lab=oa}
 N 960 1250 960 1270 {lab=vss}
 N 1080 1190 1080 1170 {lab=ob}
 N 1080 1250 1080 1270 {lab=vss}
-N 1200 1190 1200 1170 {lab=ta}
-N 1200 1250 1200 1270 {lab=vss}
-N 1320 1190 1320 1170 {lab=tb}
-N 1320 1250 1320 1270 {lab=vss}
 N 1440 1190 1440 1170 {lab=za}
 N 1440 1250 1440 1270 {lab=vss}
 N 1560 1190 1560 1170 {lab=zb}
@@ -158,7 +146,7 @@ N 1800 1190 1800 1170 {lab=vbpt}
 N 1800 1250 1800 1270 {lab=vss}
 N 1920 1190 1920 1170 {lab=vbps}
 N 1920 1250 1920 1270 {lab=vss}
-N 2040 1190 2040 1170 {lab=vbpc}
+N 2040 1190 2040 1170 {lab=vbpo}
 N 2040 1250 2040 1270 {lab=vss}
 N 2160 1190 2160 1170 {lab=vbn}
 N 2160 1250 2160 1270 {lab=vss}
@@ -171,7 +159,7 @@ C {devices/opin.sym} -340 120 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -340 160 0 0 {name=p5 lab=cmc}
 C {devices/ipin.sym} -340 200 0 0 {name=p6 lab=vbpt}
 C {devices/ipin.sym} -340 240 0 0 {name=p7 lab=vbps}
-C {devices/ipin.sym} -340 280 0 0 {name=p8 lab=vbpc}
+C {devices/ipin.sym} -340 280 0 0 {name=p8 lab=vbpo}
 C {devices/ipin.sym} -340 320 0 0 {name=p9 lab=vbn}
 C {devices/ipin.sym} -340 360 0 0 {name=p10 lab=vbnc}
 C {devices/ipin.sym} -340 400 0 0 {name=p11 lab=mode}
@@ -273,7 +261,7 @@ C {devices/lab_pin.sym} 1100 50 2 0 {name=l22 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1100 -50 2 0 {name=l23 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ska
-l=8u
+l=3.4u
 w=105u
 ng=21
 m=1
@@ -285,7 +273,7 @@ C {devices/lab_pin.sym} 300 900 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 850 2 0 {name=l26 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 950 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 1 {name=skb
-l=8u
+l=3.4u
 w=105u
 ng=21
 m=1
@@ -297,37 +285,37 @@ C {devices/lab_pin.sym} 780 900 2 0 {name=l28 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l29 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 950 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=cma
-l=4u
-w=20u
-ng=4
+l=3u
+w=35u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.3p ad=3.8p ps=32.12u pd=21.52u
+as=7.4p ad=7.4p ps=42.96u pd=42.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l31 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l32 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 650 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 1 {name=cmb
-l=4u
-w=20u
-ng=4
+l=3u
+w=35u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.3p ad=3.8p ps=32.12u pd=21.52u
+as=7.4p ad=7.4p ps=42.96u pd=42.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 600 2 0 {name=l34 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l35 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 650 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=nca
 l=0.5u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l37 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1460 550 2 0 {name=l38 sig_type=std_logic lab=oa}
@@ -335,12 +323,12 @@ C {devices/lab_pin.sym} 1460 650 2 0 {name=l39 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1540 600 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 1 {name=ncb
 l=0.5u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=5.3p ad=3.8p ps=32.12u pd=21.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1860 600 2 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1780 550 0 0 {name=l42 sig_type=std_logic lab=ob}
@@ -356,7 +344,7 @@ spiceprefix=X
 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l45 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 1460 50 2 0 {name=l46 sig_type=std_logic lab=ta}
+C {devices/lab_pin.sym} 1460 50 2 0 {name=l46 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 1460 -50 2 0 {name=l47 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 1 {name=psb
 l=6u
@@ -368,80 +356,54 @@ spiceprefix=X
 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1860 0 2 0 {name=l48 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 1780 50 0 0 {name=l49 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 1780 50 0 0 {name=l49 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1780 -50 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 300 0 0 {name=pca
-l=0.5u
-w=20u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=6.8p ad=3.8p ps=41.36u pd=20.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l51 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1460 350 2 0 {name=l52 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 1460 250 2 0 {name=l53 sig_type=std_logic lab=ta}
-C {devices/lab_pin.sym} 1540 300 2 0 {name=l54 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 1 {name=pcb
-l=0.5u
-w=20u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=6.8p ad=3.8p ps=41.36u pd=20.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1860 300 2 0 {name=l55 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1780 350 0 0 {name=l56 sig_type=std_logic lab=ob}
-C {devices/lab_pin.sym} 1780 250 0 0 {name=l57 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 1700 300 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 900 0 0 {name=n2a
 l=1u
-w=8u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+as=3.06p ad=1.71p ps=19.36u pd=9.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 900 0 0 {name=l59 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 2540 850 2 0 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 950 2 0 {name=l61 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 900 0 1 {name=n2b
 l=1u
-w=8u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+as=3.06p ad=1.71p ps=19.36u pd=9.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2940 900 2 0 {name=l62 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2860 850 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2860 950 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=p2a
 l=4u
-w=320u
-ng=40
+w=720u
+ng=90
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=63.2p ad=60.8p ps=351.8u pd=335.2u
+as=139.2p ad=136.8p ps=770.8u pd=754.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2460 0 0 0 {name=l65 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 2460 0 0 0 {name=l65 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2540 50 2 0 {name=l66 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 -50 2 0 {name=l67 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 1 {name=p2b
 l=4u
-w=320u
-ng=40
+w=720u
+ng=90
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=63.2p ad=60.8p ps=351.8u pd=335.2u
+as=139.2p ad=136.8p ps=770.8u pd=754.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2940 0 2 0 {name=l68 sig_type=std_logic lab=vbpt}
+C {devices/lab_pin.sym} 2940 0 2 0 {name=l68 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2860 50 0 0 {name=l69 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2860 -50 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rsil.sym} 2160 300 0 0 {name=rza
@@ -530,16 +492,6 @@ m=1
 value=20f}
 C {devices/lab_pin.sym} 1080 1170 0 0 {name=l97 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1080 1270 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 1220 0 0 {name=CW11
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l99 sig_type=std_logic lab=ta}
-C {devices/lab_pin.sym} 1200 1270 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1320 1220 0 0 {name=CW12
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1320 1170 0 0 {name=l101 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 1320 1270 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1440 1220 0 0 {name=CW13
 m=1
 value=20f}
@@ -568,7 +520,7 @@ C {devices/lab_pin.sym} 1920 1270 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2040 1220 0 0 {name=CW18
 m=1
 value=30f}
-C {devices/lab_pin.sym} 2040 1170 0 0 {name=l113 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2040 1170 0 0 {name=l113 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2040 1270 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2160 1220 0 0 {name=CW19
 m=1

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed by working concrete failing cases through it.
+A second set of cases was read from the plan and the specification later and is entered below
+as C1 to C3. Each case was then checked against the circuit, and the table gives the fix and the
+run that now covers it. Runs named "signoff" are ``signoff run signoff/skamix.toml``, whose rows
+live in ``signoff/skamix.toml`` and the locked limits file.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With one common tail, the slow-mode degeneration (about 1.3 kohm) drops 165 mV at
+       ss_cold and leaves the tail about 80 mV, out of saturation.
+     - serious
+     - Split tails, one a side, with the degeneration between the two sources, so it carries
+       no DC current.
+     - ``headroom`` bench, row ``tail_headroom`` (at least 100 mV, every corner, both
+       modes); the 250 kHz rows at ss_cold.
+   * - R2
+     - Sink and source offsets refer to the input through gm_sink/Gm, which is 2.8 times larger
+       in the 250 kHz mode; 66 um2 sinks give 142 mV at 3 sigma.
+     - serious
+     - Offset budgeted in the 250 kHz mode. Sinks are 840 um2 and sources 720 um2, both
+       near 0.3 V overdrive.
+     - ``offset`` bench, rows ``offset_250k`` and ``offset_1m`` (30 samples, 3 sigma).
+   * - R3
+     - A delay update of the sequence generator can leave a one-step runt pulse.
+     - serious
+     - Each channel takes a new delay at its own next edge and stretches that half period.
+     - Not built yet; the sequence generator stands in ``signoff/pending``.
+   * - R4
+     - OTA noise budgeted with a flat noise gain; the zero at 1.41 MHz raises it 14 %.
+     - minor
+     - Budget corrected. The noise bench prints the resistor and transistor shares.
+     - ``noise`` bench (``dr_db``, ``resistor_uv``, ``ota_uv``), every corner.
+   * - R5
+     - A top level with seq = 1 wired as weight -1 passes every magnitude row.
+     - minor
+     - The beam bench prints the phase of the steered phasor against the ideal.
+     - Row ``beam_phase`` (within 30 degrees, every corner).
+   * - R6
+     - Four times the fast degeneration gives Q = 0.77 in the slow mode.
+     - minor
+     - The slow degeneration is set from the measured Gm; cutoff and Q of each mode are
+       measured at every corner.
+     - ``response`` bench, rows ``q_1m`` and ``q_250k`` (no limit), ``pm_dm_250k``.
+   * - R7
+     - A fixed 63.7 mVpp input gives 0.77 Vpp at ss_hot, not the 0.8 Vpp of the THD rows.
+     - minor
+     - The THD benches measure the 100 kHz gain first and set the input for 0.8 Vpp.
+     - ``thd_1m`` and ``thd_250k`` benches, every corner.
+   * - R8
+     - A fixed pi/2 gain in the model uses most of the 0.3 dB allowance.
+     - minor
+     - The model takes its gain from block runs at the same corner.
+     - Not built yet; ``model_agreement`` stands in ``signoff/pending``.
+   * - R9
+     - The printed Q formula of the reference paper gives Q of about 320.
+     - minor
+     - The plan's transfer function is the reference for the model and the benches.
+     - ``response`` bench; ``model_agreement`` once the model exists.
+   * - R10
+     - The summing node sits at 0.322 V, so each R2 carries 23 uA and each input pin sinks
+       2.9 uA.
+     - minor
+     - Corrected in the plan and the port table.
+     - Operating-point table of the datasheet.
+   * - R11
+     - The rsil temperature coefficient moves the 1 MHz cutoff from about 0.65 to 1.6 MHz
+       over the corners.
+     - minor
+     - None: rsil is the specified resistor and the beam rows are met. The spread is reported.
+     - Rows ``cutoff_1m`` and ``cutoff_250k``; datasheet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - No bench measures the 250 kHz baseband, so a slow mode whose C1 and degeneration stay
+       at their fast values (cutoff near 0.73 MHz) passes every row.
+     - serious
+     - A response bench measures the low-frequency gain and the -3 dB frequency of both
+       modes at every corner.
+     - Rows ``gain_1m``, ``gain_250k``, ``cutoff_1m``, ``cutoff_250k`` and ``cutoff_ratio``
+       (0.2 to 0.3).
+   * - C2
+     - Dynamic range, THD and phase margin bind on extracted results, but nothing is drawn,
+       so schematic figures would be signed off.
+     - serious
+     - Those rows are judged on the schematic only until the OTA and CMFB are drawn and
+       extracted, and stay open until then.
+     - Row ``extraction`` of ``signoff/pending``.
+   * - C3
+     - ``model_agreement`` has only a maximum, so a model that reads 6 dB low passes.
+     - serious
+     - The figure is defined as the magnitude of 20 log10(model / transistor).
+     - Written into the pending row of the model; tested when the model is built.
+
+Changes after the review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - The fast-mode degeneration and its switch, with the split-tail and sink noise referred
+       through the lower Gm, gave 64.9 dB of dynamic range at tt.
+     - serious
+     - The 1 MHz mode shorts the sources with a wide PMOS switch, so its Gm is the pair's own
+       (about 3.6 mS) and Cc grows to 53 pF. The slow mode keeps its rsil degeneration.
+     - ``noise`` bench, every corner.
+   * - A2
+     - Without fast-mode degeneration, Q follows the pair's gm against rsil instead of
+       tracking it.
+     - minor
+     - None needed at first cut: the corner spread of Q and cutoff is measured and reported.
+     - Rows ``q_1m``, ``cutoff_1m``, ``pm_dm_1m`` at every corner.
+   * - A3
+     - A common-mode sink of long channel loads the cmc node with 3 pF and leaves the
+       common-mode loop 36 degrees of margin.
+     - serious
+     - Short common-mode sinks and a three times stronger cmc diode.
+     - Rows ``pm_cm_1m`` and ``pm_cm_250k``.
