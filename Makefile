@@ -19,3 +19,18 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 		-o $(@D) -N $(@F) $<
 	test -s $@
+
+# main job: the steered beam at the typical corner
+.PHONY: beam test signoff plots
+beam: netlists
+	signoff sim signoff/skamix.toml beam --corner tt
+
+test:
+	python3 -m pytest -q
+
+signoff: netlists
+	signoff run signoff/skamix.toml
+
+# datasheet plots from the last signoff run
+plots:
+	python3 doc/plots.py build/signoff/skamix/spec doc

@@ -1,4 +1,4 @@
-* headroom: source-to-drain voltage of each split tail at the operating point, each mode
+* headroom: operating point, each mode; tail source-to-drain voltage, summing node, current out of an input pin
 .include ../netlist/skamix.spice
 .include fixture.spice
 .include dut.spice
@@ -9,6 +9,12 @@ let tail_vsd_mv = 1000*(v(vdd)-v(xdut.xota.sa))
 print tail_vsd_mv
 let tail_vsd_mv = 1000*(v(vdd)-v(xdut.xota.sb))
 print tail_vsd_mv
+let sum_node_mv = 1000*v(xdut.sump)
+print sum_node_mv
+let pin_out_ua = 1e6*(v(inp0)-0.3)/500
+print pin_out_ua
+let output_cm_mv = 500*(v(outp)+v(outn))
+print output_cm_mv
 alterparam fast=0
 reset
 op
@@ -16,4 +22,6 @@ let tail_vsd_mv = 1000*(v(vdd)-v(xdut.xota.sa))
 print tail_vsd_mv
 let tail_vsd_mv = 1000*(v(vdd)-v(xdut.xota.sb))
 print tail_vsd_mv
+let output_cm_mv = 500*(v(outp)+v(outn))
+print output_cm_mv
 .endc

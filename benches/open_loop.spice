@@ -13,8 +13,8 @@ xch6 inp6 inn6 seq6 sump sumn vdd vss commutator
 xch7 inp7 inn7 seq7 sump sumn vdd vss commutator
 xfb outp outn sump sumn mode vdd vss fbnet
 xota sump sumn oop oon cmc vbpt vbps vbpo vbn vbnc mode vdd vss ota
-xcm outp outn vcm cmc vbc vdd vss cmfb
-xbias ibias mode vbpt vbps vbpo vbn vbnc vbc vdd vss bias
+xcm outp outn vcm cmc vbn vdd vss cmfb
+xbias ibias mode vbpt vbps vbpo vbn vbnc vdd vss bias
 .ends skamix_open
 
 xdut inp0 inp1 inp2 inp3 inp4 inp5 inp6 inp7 inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7

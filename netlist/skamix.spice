@@ -15,7 +15,7 @@ xch7 inp7 inn7 seq7 sump sumn vdd vss commutator
 
 xfb outp outn sump sumn mode vdd vss fbnet
 xota sump sumn outp outn cmc vbpt vbps vbpo vbn vbnc mode vdd vss ota
-xcm outp outn vcm cmc vbc vdd vss cmfb
-xbias ibias mode vbpt vbps vbpo vbn vbnc vbc vdd vss bias
+xcm outp outn vcm cmc vbn vdd vss cmfb
+xbias ibias mode vbpt vbps vbpo vbn vbnc vdd vss bias
 
 .ends skamix

@@ -15,14 +15,13 @@ folded-cascode sources} 1340 72 0 0 0.25 0.25 {}
 T {sink line copies the tail current
 plus the source current, so the
 sinks track both} 1700 72 0 0 0.25 0.25 {}
-T {sink line diode, 70 percent of the
+T {sink line diode, 60 percent of the
 sink current} 1700 672 0 0 0.25 0.25 {}
 T {short diode tracks the cascode,
 vbnc near 0.7 V} 2420 672 0 0 0.25 0.25 {}
 T {output load line, a third of the
 tail density, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
 T {20 uA in both modes} 2780 672 0 0 0.25 0.25 {}
-T {cmfb tail line, 1:5} 3140 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 600 -60 600 {lab=ibias}
 N 20 570 20 550 {lab=ibias}
@@ -88,14 +87,6 @@ N 2860 0 2820 0 {lab=vbpo}
 N 2900 30 2900 50 {lab=vbpo}
 N 2900 -30 2900 -50 {lab=vdd}
 N 2900 0 2900 -30 {lab=vdd}
-N 3220 0 3180 0 {lab=vbpt}
-N 3260 30 3260 50 {lab=vbc}
-N 3260 -30 3260 -50 {lab=vdd}
-N 3260 0 3260 -30 {lab=vdd}
-N 3220 600 3180 600 {lab=vbc}
-N 3260 570 3260 550 {lab=vbc}
-N 3260 630 3260 650 {lab=vss}
-N 3260 600 3260 630 {lab=vss}
 N 0 890 0 870 {lab=vbpt}
 N 0 950 0 970 {lab=vss}
 N 120 890 120 870 {lab=vbps}
@@ -106,8 +97,6 @@ N 360 890 360 870 {lab=vbn}
 N 360 950 360 970 {lab=vss}
 N 480 890 480 870 {lab=vbnc}
 N 480 950 480 970 {lab=vss}
-N 600 890 600 870 {lab=vbc}
-N 600 950 600 970 {lab=vss}
 N 720 890 720 870 {lab=pb}
 N 720 950 720 970 {lab=vss}
 N 840 890 840 870 {lab=nx}
@@ -119,7 +108,6 @@ C {devices/opin.sym} -340 120 0 0 {name=p4 lab=vbps}
 C {devices/opin.sym} -340 160 0 0 {name=p5 lab=vbpo}
 C {devices/opin.sym} -340 200 0 0 {name=p6 lab=vbn}
 C {devices/opin.sym} -340 240 0 0 {name=p7 lab=vbnc}
-C {devices/opin.sym} -340 280 0 0 {name=p8 lab=vbc}
 C {devices/iopin.sym} -340 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -340 360 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=nref
@@ -315,30 +303,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 -50 2 0 {name=l49 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 0 0 {name=pc
-l=4u
-w=16u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l50 sig_type=std_logic lab=vbpt}
-C {devices/lab_pin.sym} 3260 50 2 0 {name=l51 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 3260 -50 2 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 600 0 0 {name=nc
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 3180 600 0 0 {name=l53 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 3260 550 2 0 {name=l54 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 3260 650 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 920 0 0 {name=CW1
 m=1
 value=30f}
@@ -364,11 +328,6 @@ m=1
 value=30f}
 C {devices/lab_pin.sym} 480 870 0 0 {name=l64 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 480 970 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 920 0 0 {name=CW6
-m=1
-value=30f}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l66 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 720 920 0 0 {name=CW7
 m=1
 value=10f}

@@ -7,15 +7,15 @@ E {}
 T {100k sense, light load beside R2} -100 72 0 0 0.25 0.25 {}
 T {0.94 pF bypass, keeps the sense
 flat past the cm crossover} -100 372 0 0 0.25 0.25 {}
-T {50 uA tail, halves with the mode
-like the ota} 260 1272 0 0 0.25 0.25 {}
+T {57 uA tail on the sink line, so the
+common-mode share follows the sinks} 260 1272 0 0 0.25 0.25 {}
 T {nmos input, 0.6 V leaves no room
 for a pmos pair} 260 972 0 0 0.25 0.25 {}
 T {diode loads keep the error
 amplifier wideband} 260 672 0 0 0.25 0.25 {}
 T {times three into the cmc diode,
 raises the cmc pole} 980 672 0 0 0.25 0.25 {}
-T {cmc diode, 5:7 to the common-mode
+T {cmc diode, 1:2.1 to the common-mode
 sinks} 980 972 0 0 0.25 0.25 {}
 T {wire estimate} -340 1440 0 0 0.4 0.4 {}
 N 0 -30 0 -50 {lab=outp}
@@ -26,7 +26,7 @@ N 0 270 0 250 {lab=outp}
 N 0 330 0 350 {lab=vs}
 N 1080 270 1080 250 {lab=outn}
 N 1080 330 1080 350 {lab=vs}
-N 340 1200 300 1200 {lab=vbc}
+N 340 1200 300 1200 {lab=vbn}
 N 380 1170 380 1150 {lab=t}
 N 380 1230 380 1250 {lab=vss}
 N 380 1200 380 1230 {lab=vss}
@@ -68,7 +68,7 @@ C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} -340 80 0 0 {name=p3 lab=vcm}
 C {devices/opin.sym} -340 120 0 0 {name=p4 lab=cmc}
-C {devices/ipin.sym} -340 160 0 0 {name=p5 lab=vbc}
+C {devices/ipin.sym} -340 160 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} -340 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -340 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rsp
@@ -108,15 +108,15 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l8 sig_type=std_logic lab=vs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=tail
-l=1u
-w=10u
-ng=1
+l=3.4u
+w=20u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 300 1200 0 0 {name=l9 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 300 1200 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 1150 2 0 {name=l10 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 380 1250 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ma
@@ -183,12 +183,12 @@ C {devices/lab_pin.sym} 1100 650 2 0 {name=l27 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 550 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 900 0 0 {name=nd
 l=3u
-w=25u
-ng=5
+w=19u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.5p ad=5.5p ps=32.2u pd=32.2u
+as=5.035p ad=3.61p ps=30.62u pd=20.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l29 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 850 2 0 {name=l30 sig_type=std_logic lab=cmc}

@@ -10,13 +10,13 @@ for 0.2 V headroom, large area for
 1/f} 260 72 0 0 0.25 0.25 {}
 T {weak inversion for gm 4 mS, bulk
 at source, area for 1/f noise} 260 372 0 0 0.25 0.25 {}
-T {1.1k slow-mode degeneration, Gm a
+T {1.8k slow-mode degeneration, Gm a
 quarter of the fast mode} 980 972 0 0 0.25 0.25 {}
 T {shorts the degeneration in the
 fast mode, about 50 ohm} 980 72 0 0 0.25 0.25 {}
-T {0.29 mA sink, 360 um2, overdrive
+T {0.26 mA sink, 320 um2, overdrive
 near 0.22 V for room at 1.08 V} 260 972 0 0 0.25 0.25 {}
-T {common-mode share of the sink,
+T {common-mode 40 % of the sink,
 small area for a fast cmfb pole} 260 672 0 0 0.25 0.25 {}
 T {nmos cascode, 80 uA, wide for room} 1340 672 0 0 0.25 0.25 {}
 T {80 uA source, 0.3 V overdrive, 720
@@ -25,9 +25,9 @@ T {class-A stage, low overdrive so
 the output reaches 0.4 V at ss_hot} 2420 972 0 0 0.25 0.25 {}
 T {0.12 mA load at low overdrive,
 reaches 0.8 V at 1.08 V, both modes} 2420 72 0 0 0.25 0.25 {}
-T {400 ohm nulling resistor, zero
-beyond the loop crossover} 2060 372 0 0 0.25 0.25 {}
-T {53 pF miller, sets the loop
+T {900 ohm nulling resistor, zero on
+the output pole} 2060 372 0 0 0.25 0.25 {}
+T {38 pF miller, sets the loop
 crossover with the input stage gm} 2060 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 1140 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=mode}
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 700 350 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 250 0 0 {name=l18 sig_type=std_logic lab=sb}
 C {sg13g2_pr/rsil.sym} 1080 900 0 0 {name=rs
 w=1e-6
-l=158.6e-6
+l=260e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -262,48 +262,48 @@ C {devices/lab_pin.sym} 1100 -50 2 0 {name=l23 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ska
 l=3.4u
-w=105u
-ng=21
+w=95u
+ng=19
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=20.7p ad=20.7p ps=118.3u pd=118.3u
+as=18.8p ad=18.8p ps=107.5u pd=107.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 900 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 850 2 0 {name=l26 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 950 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 1 {name=skb
 l=3.4u
-w=105u
-ng=21
+w=95u
+ng=19
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=20.7p ad=20.7p ps=118.3u pd=118.3u
+as=18.8p ad=18.8p ps=107.5u pd=107.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 900 2 0 {name=l28 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l29 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 950 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=cma
 l=3u
-w=35u
-ng=7
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=7.4p ad=7.4p ps=42.96u pd=42.96u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l31 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l32 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 650 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 1 {name=cmb
 l=3u
-w=35u
-ng=7
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=7.4p ad=7.4p ps=42.96u pd=42.96u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 600 2 0 {name=l34 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l35 sig_type=std_logic lab=fb}
@@ -383,32 +383,32 @@ C {devices/lab_pin.sym} 2940 900 2 0 {name=l62 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2860 850 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2860 950 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=p2a
-l=4u
-w=720u
-ng=90
+l=2u
+w=360u
+ng=45
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=139.2p ad=136.8p ps=770.8u pd=754.2u
+as=69.6p ad=69.6p ps=385.4u pd=385.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 0 0 0 {name=l65 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2540 50 2 0 {name=l66 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 -50 2 0 {name=l67 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 1 {name=p2b
-l=4u
-w=720u
-ng=90
+l=2u
+w=360u
+ng=45
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=139.2p ad=136.8p ps=770.8u pd=754.2u
+as=69.6p ad=69.6p ps=385.4u pd=385.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2940 0 2 0 {name=l68 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2860 50 0 0 {name=l69 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2860 -50 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rsil.sym} 2160 300 0 0 {name=rza
 w=1e-6
-l=56e-6
+l=128.6e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 2160 250 0 0 {name=l71 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 2160 350 0 0 {name=l72 sig_type=std_logic lab=za}
 C {sg13g2_pr/rsil.sym} 3240 300 0 0 {name=rzb
 w=1e-6
-l=56e-6
+l=128.6e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 3240 350 0 0 {name=l74 sig_type=std_logic lab=zb}
 C {sg13g2_pr/cap_cmim.sym} 2160 600 0 0 {name=cca
 model=cap_cmim
 w=50e-6
-l=50e-6
+l=36e-6
 m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 550 0 0 {name=l75 sig_type=std_logic lab=za}
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 2160 650 0 0 {name=l76 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 3240 600 0 0 {name=ccb
 model=cap_cmim
 w=50e-6
-l=50e-6
+l=36e-6
 m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 3240 550 0 0 {name=l77 sig_type=std_logic lab=zb}

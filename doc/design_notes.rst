@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was brought up, with its cause and its fix.
+Figures come from schematic simulations of the netlists named in each entry. Early entries were
+run from scratch decks on plain SPICE copies of the leaves; later ones from the benches in
+``benches/`` through ``signoff sim``.
+
+Output common mode 94 mV high
+-----------------------------
+
+The first closed-loop operating point (tt, 1 MHz mode) put the outputs at 0.694 V against a
+0.6 V reference, with the common-mode error amplifier driven to one side (19 uA against 4 uA).
+The common-mode sinks could only steer 10 % of the sink current, while mirror errors between
+the bias lines and the tails, the folded-cascode sources and the sinks were larger than that.
+Sinks of 15 um fingers were mirrored from a diode of 5 um fingers, and the sink line was not
+derived from the currents that it had to balance.
+
+Fix: the sink bias line is fed by copies of the tail current and of the folded-cascode source
+current, so the sinks follow both; every mirror uses equal finger widths; the common-mode share
+of the sink was raised to about 30 %. The operating point then sat at 0.600 V (tt).
+
+Cascodes out of saturation
+--------------------------
+
+In the same run the NMOS cascode had 0.10 V across it against a saturation voltage of 0.19 V,
+and the folded-cascode sources 0.23 V against 0.27 V. The class-A stage's gate, which is the
+first-stage output, sat at 0.42 V, too low for the cascode below it. The DC gain fell so far
+that the channel gain read 1.41 instead of 1.57.
+
+Fix: a narrower class-A transistor raises its gate to about 0.6 V, and the cascode bias lines
+were resized. The channel gain then read 1.569.
+
+Dynamic range 64.9 dB at tt
+---------------------------
+
+With 333 ohm of degeneration in the 1 MHz mode, the output noise from 1 kHz to 1 MHz was
+162 uV. The split tails, the input pair and the sinks each added more than the budget, mostly
+as 1/f noise, and the degeneration resistor and its switch added 42 uV. Because the split tails
+feed their noise straight into the signal path, everything below the pair was referred through
+the degenerated Gm of 1.8 mS.
+
+Fix: the 1 MHz mode shorts the two sources with a 100 um PMOS switch, so Gm is the pair's own
+3.6 mS and Cc grows to 53 pF to keep the loop crossover. Device areas grew four to sixteen times
+(input pair 800/2, tails 512/4, sinks and sources several hundred um2). The noise bench then
+read 99.7 uV, 69.1 dB (tt), with 68.5 uV from the resistors and 72.5 uV from the transistors.
+
+Common-mode phase margin 36 degrees
+-----------------------------------
+
+The common-mode loop crossed at 2 MHz with 36 degrees of margin in the 1 MHz mode and 35
+degrees in the 250 kHz mode. The cmc diode (10 uA) drove the gates of two 320 um2
+common-mode sinks, a pole near 8 MHz.
+
+Fix: shorter common-mode sinks, three times the current in the cmc diode from a wider PMOS
+mirror, and 0.94 pF bypass capacitors across the sense resistors. The margin rose to 57.6
+degrees (tt, loop_1m) and 53.5 degrees (tt, loop_250k).
+
+Baseband 0.44 dB low at 500 kHz
+-------------------------------
+
+The first tuned response had its -3 dB point at 1.0 MHz but fell 0.44 dB more than a
+Butterworth response at 500 kHz, and the beam bench read -0.39 dB at tt. A pure biquad fit
+had hidden the extra droop.
+
+Fix: C1 and Cc were retuned against the 500 kHz point rather than the fitted Q. The beam bench
+then read -0.02 dB (tt).
+
+Operating point only through the transient fallback
+---------------------------------------------------
+
+ngspice failed gmin and source stepping at every corner and at ff_cold did not converge at all.
+The slow-mode bank plates float in the 1 MHz mode, held only by the off switches.
+
+Fix: two small NMOS switches park the bank plates at vss when the bank is not in use. The
+operating point then converged directly at all four corners.
+
+THD of -50 dBc at ss_hot
+------------------------
+
+The first run over the corners read -49.9 dBc in the 1 MHz mode and -59.1 dBc in the 250 kHz
+mode at ss_hot (1.08 V, 105 C). At ss_hot the folded cascode could not fit: the NMOS side needed
+the first-stage output above 0.63 V and the PMOS source and cascode needed it below 0.50 V. The
+class-A transistor also left saturation at the 0.4 V bottom of the output swing, and the load
+transistor was close to it at the 0.8 V top.
+
+Fix: the PMOS cascode was removed, so the first-stage output sits directly on the long-channel
+sources. The sinks run at about 0.22 V overdrive. The class-A load takes its own bias line at a
+third of the tail line's current density, so its saturation voltage stays near 0.2 V at ss_hot.
+The NMOS cascode bias comes from a short-channel diode that tracks the cascode over the corners.
+The output stage keeps its 0.12 mA in both modes, because the 23 uA that each feedback resistor
+carries was most of the halved slow-mode current and made the 250 kHz mode clip (-19.7 dBc at
+ss_cold). The scratch runs then read -71.5 and -64.1 dBc (1 MHz mode, tt and ss_hot) and -66.6
+and -61.6 dBc (250 kHz mode, tt and ss_hot).
