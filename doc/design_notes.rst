@@ -92,3 +92,40 @@ The output stage keeps its 0.12 mA in both modes, because the 23 uA that each fe
 carries was most of the halved slow-mode current and made the 250 kHz mode clip (-19.7 dBc at
 ss_cold). The scratch runs then read -71.5 and -64.1 dBc (1 MHz mode, tt and ss_hot) and -66.6
 and -61.6 dBc (250 kHz mode, tt and ss_hot).
+
+Baseband droop and phase after the headroom changes
+---------------------------------------------------
+
+The first signoff run after the headroom changes read -0.54 dB on the beam bench at tt and a
+phase error of -31 degrees at ss_hot. The larger class-A load and the retuned bias had lowered
+the effective unity-gain frequency, so the 1 MHz response drooped 0.43 dB below a Butterworth
+response at 500 kHz and its cutoff fell to 0.74 MHz at ss_hot.
+
+Fix: Cc was reduced and the slow-mode degeneration raised to keep the 250 kHz mode in place.
+Scratch runs of the response bench (Cc 42 pF) read -0.27 to +0.28 dB against the ideal at
+500 kHz over the corners.
+
+Common-mode phase margin 45 degrees at ss_cold
+----------------------------------------------
+
+With Cc at 42 pF the common-mode loop crossed near 3 to 4.5 MHz with 45 degrees at ss_cold
+(1 MHz mode) and 45 degrees at ff_cold (250 kHz mode). The class-A stage now runs at 0.12 mA, so
+1/gm2 is about 770 ohm, more than the 400 ohm nulling resistor: the Miller zero had moved into
+the right half plane near 10 MHz.
+
+Fix: the nulling resistor is 900 ohm, which puts the zero near the output pole. The margins rose
+to 69 to 75 degrees (differential) and 76 to 90 degrees (common mode) before the next entry.
+
+Output common mode 20 to 50 mV apart between the modes
+------------------------------------------------------
+
+The common-mode error amplifier's tail came from its own line of the bias block. Its slow-mode
+current was 8 to 16 % more than half of the fast-mode current, while the common-mode share that
+the sinks need fell by half exactly, so the output common mode moved by 20 to 50 mV between the
+modes. A weaker error amplifier that would have given the common-mode loop more margin made this
+worse.
+
+Fix: the error amplifier's tail is a copy of the sink line (same length as the sinks), so the
+common-mode current that it steers follows the sinks in both modes and at every corner. The
+common-mode sinks carry about 40 % of the sink current. Scratch operating points then put the
+outputs at 0.594 to 0.604 V in the 1 MHz mode and 0.611 to 0.626 V in the 250 kHz mode.

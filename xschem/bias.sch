@@ -245,12 +245,12 @@ C {devices/lab_pin.sym} 2180 50 2 0 {name=l33 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2180 -50 2 0 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=nsk
 l=3.4u
-w=10u
-ng=2
+w=15u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=3.6p ad=3.6p ps=21.44u pd=21.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1740 600 0 0 {name=l35 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=vbn}
@@ -269,12 +269,12 @@ C {devices/lab_pin.sym} 2540 50 2 0 {name=l39 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 -50 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 600 0 0 {name=ncb
 l=0.5u
-w=0.22u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+as=0.085p ad=0.085p ps=1.18u pd=1.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 600 0 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 550 2 0 {name=l42 sig_type=std_logic lab=vbnc}

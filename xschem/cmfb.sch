@@ -7,10 +7,11 @@ E {}
 T {100k sense, light load beside R2} -100 72 0 0 0.25 0.25 {}
 T {0.94 pF bypass, keeps the sense
 flat past the cm crossover} -100 372 0 0 0.25 0.25 {}
-T {57 uA tail on the sink line, so the
+T {50 uA tail on the sink line, so the
 common-mode share follows the sinks} 260 1272 0 0 0.25 0.25 {}
 T {nmos input, 0.6 V leaves no room
-for a pmos pair} 260 972 0 0 0.25 0.25 {}
+for a pmos pair, moderate gm keeps the
+common-mode loop margin} 260 972 0 0 0.25 0.25 {}
 T {diode loads keep the error
 amplifier wideband} 260 672 0 0 0.25 0.25 {}
 T {times three into the cmc diode,
@@ -109,24 +110,24 @@ C {devices/lab_pin.sym} 1080 250 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l8 sig_type=std_logic lab=vs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=tail
 l=3.4u
-w=20u
-ng=2
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=6.8p ad=3.8p ps=41.36u pd=20.76u
+as=7.2p ad=5.7p ps=42.88u pd=32.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 1150 2 0 {name=l10 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 380 1250 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ma
 l=1u
-w=20u
+w=10u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=6.8p ad=3.8p ps=41.36u pd=20.76u
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 900 0 0 {name=l12 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 380 850 2 0 {name=l13 sig_type=std_logic lab=da}
@@ -134,12 +135,12 @@ C {devices/lab_pin.sym} 380 950 2 0 {name=l14 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 460 900 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 1 {name=mb
 l=1u
-w=20u
+w=10u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=6.8p ad=3.8p ps=41.36u pd=20.76u
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 900 2 0 {name=l16 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l17 sig_type=std_logic lab=db}
@@ -183,12 +184,12 @@ C {devices/lab_pin.sym} 1100 650 2 0 {name=l27 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 550 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 900 0 0 {name=nd
 l=3u
-w=19u
-ng=4
+w=28.5u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.035p ad=3.61p ps=30.62u pd=20.52u
+as=6.84p ad=5.415p ps=40.88u pd=30.78u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l29 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 850 2 0 {name=l30 sig_type=std_logic lab=cmc}

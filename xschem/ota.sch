@@ -10,15 +10,16 @@ for 0.2 V headroom, large area for
 1/f} 260 72 0 0 0.25 0.25 {}
 T {weak inversion for gm 4 mS, bulk
 at source, area for 1/f noise} 260 372 0 0 0.25 0.25 {}
-T {1.8k slow-mode degeneration, Gm a
+T {1.5k slow-mode degeneration, Gm a
 quarter of the fast mode} 980 972 0 0 0.25 0.25 {}
 T {shorts the degeneration in the
 fast mode, about 50 ohm} 980 72 0 0 0.25 0.25 {}
-T {0.26 mA sink, 320 um2, overdrive
-near 0.22 V for room at 1.08 V} 260 972 0 0 0.25 0.25 {}
+T {0.26 mA sink, 480 um2, overdrive
+near 0.2 V for room at 1.08 V} 260 972 0 0 0.25 0.25 {}
 T {common-mode 40 % of the sink,
 small area for a fast cmfb pole} 260 672 0 0 0.25 0.25 {}
-T {nmos cascode, 80 uA, wide for room} 1340 672 0 0 0.25 0.25 {}
+T {nmos cascode, 80 uA, wide for
+room at 1.08 V} 1340 672 0 0 0.25 0.25 {}
 T {80 uA source, 0.3 V overdrive, 720
 um2, no cascode for room at 1.08 V} 1340 72 0 0 0.25 0.25 {}
 T {class-A stage, low overdrive so
@@ -27,7 +28,7 @@ T {0.12 mA load at low overdrive,
 reaches 0.8 V at 1.08 V, both modes} 2420 72 0 0 0.25 0.25 {}
 T {900 ohm nulling resistor, zero on
 the output pole} 2060 372 0 0 0.25 0.25 {}
-T {38 pF miller, sets the loop
+T {45 pF miller, sets the loop
 crossover with the input stage gm} 2060 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 1140 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=mode}
@@ -239,7 +240,7 @@ C {devices/lab_pin.sym} 700 350 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 250 0 0 {name=l18 sig_type=std_logic lab=sb}
 C {sg13g2_pr/rsil.sym} 1080 900 0 0 {name=rs
 w=1e-6
-l=260e-6
+l=220e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -262,60 +263,60 @@ C {devices/lab_pin.sym} 1100 -50 2 0 {name=l23 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ska
 l=3.4u
-w=95u
-ng=19
+w=140u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=18.8p ad=18.8p ps=107.5u pd=107.5u
+as=28.1p ad=26.6p ps=161.2u pd=150.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 900 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 850 2 0 {name=l26 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 950 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 1 {name=skb
 l=3.4u
-w=95u
-ng=19
+w=140u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=18.8p ad=18.8p ps=107.5u pd=107.5u
+as=28.1p ad=26.6p ps=161.2u pd=150.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 900 2 0 {name=l28 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l29 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 950 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=cma
 l=3u
-w=40u
-ng=8
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=9.1p ad=7.6p ps=53.64u pd=43.04u
+as=12.9p ad=11.4p ps=75.16u pd=64.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l31 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l32 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 650 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 1 {name=cmb
 l=3u
-w=40u
-ng=8
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=9.1p ad=7.6p ps=53.64u pd=43.04u
+as=12.9p ad=11.4p ps=75.16u pd=64.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 600 2 0 {name=l34 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l35 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 650 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=nca
 l=0.5u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.3p ad=3.8p ps=32.12u pd=21.52u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l37 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1460 550 2 0 {name=l38 sig_type=std_logic lab=oa}
@@ -323,12 +324,12 @@ C {devices/lab_pin.sym} 1460 650 2 0 {name=l39 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1540 600 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 1 {name=ncb
 l=0.5u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.3p ad=3.8p ps=32.12u pd=21.52u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1860 600 2 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1780 550 0 0 {name=l42 sig_type=std_logic lab=ob}
@@ -360,24 +361,24 @@ C {devices/lab_pin.sym} 1780 50 0 0 {name=l49 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1780 -50 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 900 0 0 {name=n2a
 l=1u
-w=9u
+w=13u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.06p ad=1.71p ps=19.36u pd=9.76u
+as=4.42p ad=2.47p ps=27.36u pd=13.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 900 0 0 {name=l59 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 2540 850 2 0 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 950 2 0 {name=l61 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 900 0 1 {name=n2b
 l=1u
-w=9u
+w=13u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.06p ad=1.71p ps=19.36u pd=9.76u
+as=4.42p ad=2.47p ps=27.36u pd=13.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2940 900 2 0 {name=l62 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2860 850 0 0 {name=l63 sig_type=std_logic lab=outn}
@@ -429,7 +430,7 @@ C {devices/lab_pin.sym} 3240 350 0 0 {name=l74 sig_type=std_logic lab=zb}
 C {sg13g2_pr/cap_cmim.sym} 2160 600 0 0 {name=cca
 model=cap_cmim
 w=50e-6
-l=36e-6
+l=43e-6
 m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 550 0 0 {name=l75 sig_type=std_logic lab=za}
@@ -437,7 +438,7 @@ C {devices/lab_pin.sym} 2160 650 0 0 {name=l76 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 3240 600 0 0 {name=ccb
 model=cap_cmim
 w=50e-6
-l=36e-6
+l=43e-6
 m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 3240 550 0 0 {name=l77 sig_type=std_logic lab=zb}

@@ -1,0 +1,111 @@
+"""Result tables from a signoff run: python3 doc/tables.py VALUES_CSV RUN_NAME.
+
+Writes doc/results.rst and the block between the results markers of README.md.
+"""
+
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+# row, label, limit text, and whether the worst is the least (min) or the greatest (max) value
+SUMMARY = [
+    ("beam_typical", "steered beam against ideal, tt", "within 0.5 dB", "abs"),
+    ("beam", "steered beam against ideal", "within 1.5 dB", "abs"),
+    ("beam_phase", "steered beam phase against ideal", "within 30 deg", "abs"),
+    ("phase_step", "phase step for one 5 ns step", "8 to 10 deg", "abs9"),
+    ("summation", "eight channels against eight times one", "within 0.5 dB", "abs"),
+    ("dynamic_range", "dynamic range, 1 MHz mode (estimate)", "at least 66 dB", "min"),
+    ("thd_1m", "THD, 1 MHz mode", "at most -60 dBc", "max"),
+    ("thd_250k", "THD, 250 kHz mode", "at most -60 dBc", "max"),
+    ("offset_1m", "output offset, 1 MHz mode, mean and 3 sigma", "within 90 mV", "abs"),
+    ("offset_250k", "output offset, 250 kHz mode, mean and 3 sigma", "within 90 mV", "abs"),
+    ("pm_dm_1m", "differential phase margin, 1 MHz mode", "at least 55 deg", "min"),
+    ("pm_cm_1m", "common-mode phase margin, 1 MHz mode", "at least 50 deg", "min"),
+    ("pm_dm_250k", "differential phase margin, 250 kHz mode", "at least 55 deg", "min"),
+    ("pm_cm_250k", "common-mode phase margin, 250 kHz mode", "at least 50 deg", "min"),
+    ("startup", "start-up to within 30 mV of vcm", "at most 20 us", "max"),
+    ("power_1m", "power, 1 MHz mode, tt", "at most 2.5 mW", "max"),
+    ("power_250k", "power, 250 kHz mode, tt", "at most 1.2 mW", "max"),
+]
+
+
+def read(path):
+    values = defaultdict(lambda: defaultdict(list))
+    units = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            values[record["row"]][corner].append(float(record["value"]))
+            units[record["row"]] = record["unit"]
+    return values, units
+
+
+def worst(numbers, rule):
+    if rule == "min":
+        return min(numbers)
+    if rule == "max":
+        return max(numbers)
+    if rule == "abs9":
+        return max(numbers, key=lambda value: abs(value - 9))
+    return max(numbers, key=abs)
+
+
+def summary(values, units, run):
+    lines = [f"<!-- results: written by doc/tables.py from {run}; do not edit by hand -->", "",
+             "| figure | limit | worst | where |", "|---|---|---|---|"]
+    for row, label, limit, rule in SUMMARY:
+        found = [(value, corner) for corner, numbers in values.get(row, {}).items() for value in numbers]
+        if not found:
+            lines.append(f"| {label} | {limit} | not run | |")
+            continue
+        if row.startswith("offset"):
+            value, corner = max(found, key=lambda item: abs(item[0]))
+            text = f"{value:.3g} {units.get(row, '')} (3 sigma about the mean)"
+        else:
+            value = worst([value for value, _ in found], rule)
+            corner = next(corner for number, corner in found if number == value)
+            text = f"{value:.4g} {units.get(row, '')}"
+        lines.append(f"| {label} | {limit} | {text.strip()} | {corner} |")
+    lines += ["", "<!-- end of results -->"]
+    return "\n".join(lines)
+
+
+def full(values, units, run):
+    rows = [row for row in values if not row.startswith("offset")]
+    lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
+             "Results by corner", "=================", "",
+             f"Every figure below comes from {run} on the schematic netlists. Noise is an",
+             "estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a",
+             "mode or a switch position, the cell lists them in that order.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for row in rows:
+        lines += [f"   * - {row}", f"     - {units.get(row, '') or '-'}"]
+        for corner in CORNERS:
+            numbers = values[row].get(corner, [])
+            lines.append("     - " + (", ".join(f"{number:.4g}" for number in numbers) or "-"))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 doc/tables.py VALUES_CSV RUN_NAME", file=sys.stderr)
+        return 2
+    values, units = read(argv[1])
+    (ROOT / "doc" / "results.rst").write_text(full(values, units, argv[2]))
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    start, end = text.find("<!-- results"), text.find("<!-- end of results -->")
+    if start < 0 or end < 0:
+        print("README.md has no results block", file=sys.stderr)
+        return 1
+    readme.write_text(text[:start] + summary(values, units, argv[2]) + text[end + len("<!-- end of results -->"):])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
