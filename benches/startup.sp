@@ -9,10 +9,10 @@
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 10n 25u 0 20n
+tran 10n 25u 0 20n uic
 wrdata startup_1.txt v(outp) v(outn)
 alterparam fast=0
 reset
-tran 10n 25u 0 20n
+tran 10n 25u 0 20n uic
 wrdata startup_0.txt v(outp) v(outn)
 .endc

@@ -121,11 +121,26 @@ Output common mode 20 to 50 mV apart between the modes
 
 The common-mode error amplifier's tail came from its own line of the bias block. Its slow-mode
 current was 8 to 16 % more than half of the fast-mode current, while the common-mode share that
-the sinks need fell by half exactly, so the output common mode moved by 20 to 50 mV between the
-modes. A weaker error amplifier that would have given the common-mode loop more margin made this
-worse.
+the sinks need fell by half, so the output common mode moved by 20 to 50 mV between the modes.
+A second cause showed in the operating points: in the 1 MHz mode the main sinks sat at the edge
+of saturation (drain voltage 20 mV under the model's saturation voltage), carried less than
+their replica, and left more to the common-mode sinks than in the 250 kHz mode.
 
-Fix: the error amplifier's tail is a copy of the sink line (same length as the sinks), so the
-common-mode current that it steers follows the sinks in both modes and at every corner. The
-common-mode sinks carry about 40 % of the sink current. Scratch operating points then put the
-outputs at 0.594 to 0.604 V in the 1 MHz mode and 0.611 to 0.626 V in the 250 kHz mode.
+Fix: the error amplifier's tail is a copy of the sink line, so the current that it steers
+follows the sinks in both modes and at every corner. The sinks and the NMOS cascodes were made
+1.5 and 2 times wider to lower their saturation voltages, the cascode bias diode was resized, and
+the class-A transistor widened to 13 um. The common-mode sinks carry about 40 % of the sink
+current. Scratch operating points then put the outputs at 0.583 to 0.618 V over both modes and
+the four corners.
+
+Common-mode phase margin 48 degrees at ff_cold
+----------------------------------------------
+
+With the larger common-mode share the common-mode loop crossed at 4.2 MHz at ff_cold in the
+250 kHz mode with 48 degrees of margin. Above 4 MHz its phase fell quickly, from the cmc node
+(about 16 MHz in the slow mode) and the nodes below it. Smaller common-mode sinks gained 5
+degrees but cost 0.4 dB of dynamic range.
+
+Fix: the error amplifier's input pair was halved in width, which lowers its gm per current and
+the loop's crossover, and Cc rose to 45 pF to bring the 1 MHz cutoff back from 1.9 MHz at
+ff_cold. Scratch runs then gave at least 58.9 degrees of common-mode margin.

@@ -101,8 +101,8 @@ Second review
      - serious
      - A response bench measures the low-frequency gain and the -3 dB frequency of both
        modes at every corner.
-     - Rows ``gain_1m``, ``gain_250k``, ``cutoff_1m``, ``cutoff_250k`` and ``cutoff_ratio``
-       (0.2 to 0.3).
+     - Rows ``gain_1m``, ``gain_250k`` (1.45 to 1.70), ``cutoff_1m`` (550 to 1800 kHz) and
+       ``cutoff_250k`` (137 to 450 kHz); the slow mode of the case reads near 730 kHz.
    * - C2
      - Dynamic range, THD and phase margin bind on extracted results, but nothing is drawn,
        so schematic figures would be signed off.
@@ -119,6 +119,9 @@ Second review
 Changes after the review
 ------------------------
 
+The first simulations changed the plan in the places below. Each change was checked against the
+same kind of failing case.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 9 30 21
@@ -132,18 +135,37 @@ Changes after the review
      - The fast-mode degeneration and its switch, with the split-tail and sink noise referred
        through the lower Gm, gave 64.9 dB of dynamic range at tt.
      - serious
-     - The 1 MHz mode shorts the sources with a wide PMOS switch, so its Gm is the pair's own
-       (about 3.6 mS) and Cc grows to 53 pF. The slow mode keeps its rsil degeneration.
+     - The 1 MHz mode shorts the two sources with a wide PMOS switch, so its Gm is the pair's
+       own and Cc is 45 pF. The 250 kHz mode keeps its rsil degeneration.
      - ``noise`` bench, every corner.
    * - A2
-     - Without fast-mode degeneration, Q follows the pair's gm against rsil instead of
-       tracking it.
+     - Without fast-mode degeneration, the two modes no longer track: the cutoff ratio moves
+       from about 0.18 to 0.30 over the corners, and Q of the 1 MHz mode follows the pair's gm.
      - minor
-     - None needed at first cut: the corner spread of Q and cutoff is measured and reported.
-     - Rows ``q_1m``, ``cutoff_1m``, ``pm_dm_1m`` at every corner.
+     - None at first cut. Both cutoffs stay inside their windows; the ratio and Q are reported.
+     - Rows ``cutoff_1m``, ``cutoff_250k``, ``cutoff_ratio`` and ``q_1m`` (no limit).
    * - A3
-     - A common-mode sink of long channel loads the cmc node with 3 pF and leaves the
-       common-mode loop 36 degrees of margin.
+     - At 1.08 V and 105 C a PMOS-cascoded folded cascode and the class-A output cannot both
+       stay saturated: THD fell to -50 dBc.
      - serious
-     - Short common-mode sinks and a three times stronger cmc diode.
-     - Rows ``pm_cm_1m`` and ``pm_cm_250k``.
+     - No PMOS cascode, low-overdrive sinks and NMOS cascodes, and an output load line of its
+       own at low current density.
+     - ``thd_1m`` and ``thd_250k`` at ss_hot; ``tail_headroom``.
+   * - A4
+     - Halving the class-A current in the 250 kHz mode leaves 60 uA against 23 uA of DC in each
+       feedback resistor and makes the output clip.
+     - serious
+     - The output stage keeps 0.12 mA in both modes, at a cost of about 0.1 mW in the slow mode.
+     - ``thd_250k`` and ``power_250k``.
+   * - A5
+     - The common-mode loop can only be both accurate and stable if the current it must steer is
+       the same share of the sinks in both modes.
+     - serious
+     - The error amplifier's tail is a copy of the sink line; its own bias line was removed.
+     - ``startup`` (30 mV window), ``pm_cm_1m``, ``pm_cm_250k``.
+   * - A6
+     - The idle slow-mode bank floats in the 1 MHz mode, and the operating point did not
+       converge at ff_cold.
+     - minor
+     - Two small switches park the bank plates at vss when it is idle.
+     - Every bench's operating point at every corner.

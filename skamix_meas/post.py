@@ -147,7 +147,7 @@ def startup(folder):
     for mode in (1, 0):
         table = read_table(folder / f"startup_{mode}.txt")
         common = (table["v(outp)"] + table["v(outn)"]) / 2
-        figures.append(settle_time(table["time"], common, 0.6, 0.03) * 1e6)
+        figures.append(settle_time(table["time"], common, 0.6, 0.03, start=table["time"][0]) * 1e6)
     return {"settle_us": figures}
 
 
