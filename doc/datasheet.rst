@@ -126,10 +126,11 @@ k and its 5 MHz sequence delayed by 4k steps of 5 ns, gives a 500 kHz baseband.
 Operating point
 ---------------
 
-The headroom bench prints, at each corner and in both modes, the source-to-drain voltage of
-each split tail (``tail_vsd_mv``), the summing-node voltage (``sum_node_mv``), the current that
-each input pin returns to its source (``pin_out_ua``) and the output common mode
-(``output_cm_mv``); the values are in ``doc/results.rst``.
+The headroom bench prints, at each corner, the source-to-drain voltage of each split tail in
+both modes (row ``tail_headroom``, at least 100 mV), the summing-node voltage
+(``summing_node``), the current that each input pin returns to its source
+(``input_pin_current``) and the output common mode in both modes (``output_common_mode``).
+``doc/results.rst`` lists them by corner.
 
 Area
 ----

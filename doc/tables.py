@@ -38,7 +38,7 @@ def read(path):
     units = {}
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split(",")[0].strip()
             values[record["row"]][corner].append(float(record["value"]))
             units[record["row"]] = record["unit"]
     return values, units
@@ -63,8 +63,9 @@ def summary(values, units, run):
             lines.append(f"| {label} | {limit} | not run | |")
             continue
         if row.startswith("offset"):
-            value, corner = max(found, key=lambda item: abs(item[0]))
-            text = f"{value:.3g} {units.get(row, '')} (3 sigma about the mean)"
+            numbers = [value for value, _ in found]
+            corner = f"{found[0][1]}, 30 samples"
+            text = f"{min(numbers):.3g} to {max(numbers):.3g} mV (mean and 3 sigma)"
         else:
             value = worst([value for value, _ in found], rule)
             corner = next(corner for number, corner in found if number == value)
@@ -75,12 +76,13 @@ def summary(values, units, run):
 
 
 def full(values, units, run):
-    rows = [row for row in values if not row.startswith("offset")]
+    rows = list(values)
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
              "Results by corner", "=================", "",
              f"Every figure below comes from {run} on the schematic netlists. Noise is an",
              "estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a",
-             "mode or a switch position, the cell lists them in that order.", "",
+             "mode or a switch position, the cell lists them in that order. The offset rows give the mean",
+             "less and plus three sigma of 30 mismatch samples at tt.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for row in rows:

@@ -27,7 +27,28 @@ schematic, since nothing is drawn yet). Each cell names the corner of the worst 
 ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the offset rows are
 30 mismatch samples at tt. Noise is an estimate from `.noise` in the two frozen switch states.
 
-<!-- results -->
+<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit a1ac66d, 2026-12-19); do not edit by hand -->
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| steered beam against ideal, tt | within 0.5 dB | -0.1111 dB | tt |
+| steered beam against ideal | within 1.5 dB | -0.4357 dB | ss_hot |
+| steered beam phase against ideal | within 30 deg | 14.01 deg | ff_cold |
+| phase step for one 5 ns step | 8 to 10 deg | 9.055 deg | ff_cold |
+| eight channels against eight times one | within 0.5 dB | 0.00283 dB | ss_cold |
+| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.95 dB | ss_hot |
+| THD, 1 MHz mode | at most -60 dBc | -69.17 dBc | ss_hot |
+| THD, 250 kHz mode | at most -60 dBc | -62.57 dBc | ss_hot |
+| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -10.4 mV (3 sigma about the mean) | tt, |
+| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -25.3 mV (3 sigma about the mean) | tt, |
+| differential phase margin, 1 MHz mode | at least 55 deg | 66.18 deg | ss_cold |
+| common-mode phase margin, 1 MHz mode | at least 50 deg | 60.69 deg | ff_cold |
+| differential phase margin, 250 kHz mode | at least 55 deg | 67 deg | ss_cold |
+| common-mode phase margin, 250 kHz mode | at least 50 deg | 65.55 deg | ff_cold |
+| start-up to within 30 mV of vcm | at most 20 us | 1.455 us | ss_hot |
+| power, 1 MHz mode, tt | at most 2.5 mW | 1.745 mW | tt |
+| power, 250 kHz mode, tt | at most 1.2 mW | 1.081 mW | tt |
+
 <!-- end of results -->
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
