@@ -1,11 +1,12 @@
-.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit a1ac66d, 2026-12-19); do not edit by hand
+.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19); do not edit by hand
 
 Results by corner
 =================
 
-Every figure below comes from signoff run signoff/skamix.toml (commit a1ac66d, 2026-12-19) on the schematic netlists. Noise is an
+Every figure below comes from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19) on the schematic netlists. Noise is an
 estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a
-mode or a switch position, the cell lists them in that order.
+mode or a switch position, the cell lists them in that order. The offset rows give the mean
+less and plus three sigma of 30 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +77,18 @@ mode or a switch position, the cell lists them in that order.
      - -0.4357
      - -0.2429
      - -0.1788
+   * - offset_1m
+     - mV
+     - -10.42, 9.698
+     - -
+     - -
+     - -
+   * - offset_250k
+     - mV
+     - -25.28, 22.94
+     - -
+     - -
+     - -
    * - pm_dm_1m
      - deg
      - 67.56
@@ -172,3 +185,33 @@ mode or a switch position, the cell lists them in that order.
      - 0.6605
      - 0.6529
      - 0.6932
+   * - noise_resistor
+     - uV
+     - 68.05
+     - 85.23
+     - 56.45
+     - 50.56
+   * - noise_ota
+     - uV
+     - 79.63
+     - 94.16
+     - 68.12
+     - 65.21
+   * - summing_node
+     - mV
+     - 321.3
+     - 321.5
+     - 321.4
+     - 321.8
+   * - input_pin_current
+     - uA
+     - 2.824
+     - 2.033
+     - 3.015
+     - 4.099
+   * - output_common_mode
+     - mV
+     - 592.4, 608
+     - 598.2, 617.5
+     - 583.2, 592.6
+     - 590.3, 603.2

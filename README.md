@@ -27,7 +27,7 @@ schematic, since nothing is drawn yet). Each cell names the corner of the worst 
 ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the offset rows are
 30 mismatch samples at tt. Noise is an estimate from `.noise` in the two frozen switch states.
 
-<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit a1ac66d, 2026-12-19); do not edit by hand -->
+<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19); do not edit by hand -->
 
 | figure | limit | worst | where |
 |---|---|---|---|
@@ -39,8 +39,8 @@ ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the
 | dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.95 dB | ss_hot |
 | THD, 1 MHz mode | at most -60 dBc | -69.17 dBc | ss_hot |
 | THD, 250 kHz mode | at most -60 dBc | -62.57 dBc | ss_hot |
-| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -10.4 mV (3 sigma about the mean) | tt, |
-| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -25.3 mV (3 sigma about the mean) | tt, |
+| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -10.4 to 9.7 mV (mean and 3 sigma) | tt, 30 samples |
+| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -25.3 to 22.9 mV (mean and 3 sigma) | tt, 30 samples |
 | differential phase margin, 1 MHz mode | at least 55 deg | 66.18 deg | ss_cold |
 | common-mode phase margin, 1 MHz mode | at least 50 deg | 60.69 deg | ff_cold |
 | differential phase margin, 250 kHz mode | at least 55 deg | 67 deg | ss_cold |
