@@ -15,8 +15,8 @@ from .errors import MeasurementError
 from .figures import phase_step_deg, ratio_db, wrap_deg
 from .loop import phase_margin, tian
 from .ngspice import read_table
-from .response import biquad, cutoff
 from .noise import integrate
+from .response import biquad, cutoff
 from .spectrum import phasor_fit, thd_dbc
 from .transient import period_mean, settle_time
 
@@ -28,9 +28,9 @@ CUTOFF_HZ = 1e6
 EDGE_S = 100e-12
 
 
-def butterworth(frequency, cutoff=CUTOFF_HZ):
+def butterworth(frequency, corner=CUTOFF_HZ):
     """Second-order Butterworth low-pass, unity at DC."""
-    s = 1j * np.asarray(frequency) / cutoff
+    s = 1j * np.asarray(frequency) / corner
     return 1 / (s * s + math.sqrt(2) * s + 1)
 
 
