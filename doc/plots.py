@@ -20,10 +20,7 @@ def response(spec, out):
     figure, axis = plt.subplots(**STYLE)
     for corner in CORNERS:
         for mode, dash in ((1, "-"), (0, "--")):
-            path = spec / "response" / corner / f"response_{mode}.txt"
-            if not path.exists():
-                continue
-            table = read_table(path)
+            table = read_table(spec / "response" / corner / f"response_{mode}.txt")
             gain = np.abs(table["h"]) / 8
             axis.semilogx(table["frequency"], 20 * np.log10(gain), dash, label=f"{corner}, {'1 MHz' if mode else '250 kHz'}")
     axis.set_xlabel("frequency (Hz)")
@@ -50,10 +47,8 @@ def beam(spec, out):
 def noise(spec, out):
     figure, axis = plt.subplots(**STYLE)
     for corner in CORNERS:
-        path = spec / "noise" / corner / "noise_1.txt"
-        if path.exists():
-            table = read_table(path)
-            axis.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, label=corner)
+        table = read_table(spec / "noise" / corner / "noise_1.txt")
+        axis.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.grid(True, which="both", alpha=0.3)

@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
-# row, label, limit text, and whether the worst is the least (min) or the greatest (max) value
+# row, label, limit text, and how the worst value is picked: least (min), greatest (max),
+# largest magnitude (abs) or farthest from 9 degrees (abs9)
 SUMMARY = [
     ("beam_typical", "steered beam against ideal, tt", "within 0.5 dB", "abs"),
     ("beam", "steered beam against ideal", "within 1.5 dB", "abs"),
@@ -76,7 +77,6 @@ def summary(values, units, run):
 
 
 def full(values, units, run):
-    rows = list(values)
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
              "Results by corner", "=================", "",
              f"Every figure below comes from {run} on the schematic netlists. Noise is an",
@@ -85,7 +85,7 @@ def full(values, units, run):
              "less and plus three sigma of 30 mismatch samples at tt.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
-    for row in rows:
+    for row in values:
         lines += [f"   * - {row}", f"     - {units.get(row, '') or '-'}"]
         for corner in CORNERS:
             numbers = values[row].get(corner, [])
