@@ -1,5 +1,7 @@
 CELLS = commutator ota cmfb fbnet bias
+DRAWN = ota cmfb
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: netlists
 .DELETE_ON_ERROR:
@@ -18,6 +20,20 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	rm -f $@
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 		-o $(@D) -N $(@F) $<
+	test -s $@
+
+# layouts: each script draws its cell and writes CELL.gds into its working folder
+.PHONY: layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout:
+	mkdir -p $@
+
+build/layout/%.gds: layout/%.tcl | build/layout
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log >&2; exit 1; }
 	test -s $@
 
 # main job: the steered beam at the typical corner

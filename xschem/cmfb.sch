@@ -18,7 +18,6 @@ T {times three into the cmc diode,
 raises the cmc pole} 980 672 0 0 0.25 0.25 {}
 T {cmc diode, 1:2.1 to the common-mode
 sinks} 980 972 0 0 0.25 0.25 {}
-T {wire estimate} -340 1440 0 0 0.4 0.4 {}
 N 0 -30 0 -50 {lab=outp}
 N 0 30 0 50 {lab=vs}
 N 1080 -30 1080 -50 {lab=outn}
@@ -55,16 +54,6 @@ N 1060 900 1020 900 {lab=cmc}
 N 1100 870 1100 850 {lab=cmc}
 N 1100 930 1100 950 {lab=vss}
 N 1100 900 1100 930 {lab=vss}
-N 0 1490 0 1470 {lab=vs}
-N 0 1550 0 1570 {lab=vss}
-N 120 1490 120 1470 {lab=t}
-N 120 1550 120 1570 {lab=vss}
-N 240 1490 240 1470 {lab=da}
-N 240 1550 240 1570 {lab=vss}
-N 360 1490 360 1470 {lab=db}
-N 360 1550 360 1570 {lab=vss}
-N 480 1490 480 1470 {lab=cmc}
-N 480 1550 480 1570 {lab=vss}
 C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} -340 80 0 0 {name=p3 lab=vcm}
@@ -194,28 +183,3 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l29 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 850 2 0 {name=l30 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 950 2 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1520 0 0 {name=CW1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l32 sig_type=std_logic lab=vs}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 120 1520 0 0 {name=CW2
-m=1
-value=10f}
-C {devices/lab_pin.sym} 120 1470 0 0 {name=l34 sig_type=std_logic lab=t}
-C {devices/lab_pin.sym} 120 1570 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 240 1520 0 0 {name=CW3
-m=1
-value=10f}
-C {devices/lab_pin.sym} 240 1470 0 0 {name=l36 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 240 1570 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 360 1520 0 0 {name=CW4
-m=1
-value=10f}
-C {devices/lab_pin.sym} 360 1470 0 0 {name=l38 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 360 1570 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 1520 0 0 {name=CW5
-m=1
-value=20f}
-C {devices/lab_pin.sym} 480 1470 0 0 {name=l40 sig_type=std_logic lab=cmc}
-C {devices/lab_pin.sym} 480 1570 0 0 {name=l41 sig_type=std_logic lab=vss}

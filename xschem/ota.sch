@@ -30,7 +30,6 @@ T {900 ohm nulling resistor, zero on
 the output pole} 2060 372 0 0 0.25 0.25 {}
 T {45 pF miller, sets the loop
 crossover with the input stage gm} 2060 672 0 0 0.25 0.25 {}
-T {wire estimate} -340 1140 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=mode}
 N 20 30 20 50 {lab=modeb}
 N 20 -30 20 -50 {lab=vdd}
@@ -117,42 +116,6 @@ N 2160 570 2160 550 {lab=za}
 N 2160 630 2160 650 {lab=outp}
 N 3240 570 3240 550 {lab=zb}
 N 3240 630 3240 650 {lab=outn}
-N 0 1190 0 1170 {lab=sump}
-N 0 1250 0 1270 {lab=vss}
-N 120 1190 120 1170 {lab=sumn}
-N 120 1250 120 1270 {lab=vss}
-N 240 1190 240 1170 {lab=outp}
-N 240 1250 240 1270 {lab=vss}
-N 360 1190 360 1170 {lab=outn}
-N 360 1250 360 1270 {lab=vss}
-N 480 1190 480 1170 {lab=sa}
-N 480 1250 480 1270 {lab=vss}
-N 600 1190 600 1170 {lab=sb}
-N 600 1250 600 1270 {lab=vss}
-N 720 1190 720 1170 {lab=fa}
-N 720 1250 720 1270 {lab=vss}
-N 840 1190 840 1170 {lab=fb}
-N 840 1250 840 1270 {lab=vss}
-N 960 1190 960 1170 {lab=oa}
-N 960 1250 960 1270 {lab=vss}
-N 1080 1190 1080 1170 {lab=ob}
-N 1080 1250 1080 1270 {lab=vss}
-N 1440 1190 1440 1170 {lab=za}
-N 1440 1250 1440 1270 {lab=vss}
-N 1560 1190 1560 1170 {lab=zb}
-N 1560 1250 1560 1270 {lab=vss}
-N 1680 1190 1680 1170 {lab=cmc}
-N 1680 1250 1680 1270 {lab=vss}
-N 1800 1190 1800 1170 {lab=vbpt}
-N 1800 1250 1800 1270 {lab=vss}
-N 1920 1190 1920 1170 {lab=vbps}
-N 1920 1250 1920 1270 {lab=vss}
-N 2040 1190 2040 1170 {lab=vbpo}
-N 2040 1250 2040 1270 {lab=vss}
-N 2160 1190 2160 1170 {lab=vbn}
-N 2160 1250 2160 1270 {lab=vss}
-N 2280 1190 2280 1170 {lab=vbnc}
-N 2280 1250 2280 1270 {lab=vss}
 C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=sump}
 C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=sumn}
 C {devices/opin.sym} -340 80 0 0 {name=p3 lab=outp}
@@ -443,93 +406,3 @@ m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 3240 550 0 0 {name=l77 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 3240 650 0 0 {name=l78 sig_type=std_logic lab=outn}
-C {devices/capa.sym} 0 1220 0 0 {name=CW1
-m=1
-value=50f}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l79 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 120 1220 0 0 {name=CW2
-m=1
-value=50f}
-C {devices/lab_pin.sym} 120 1170 0 0 {name=l81 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 120 1270 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 240 1220 0 0 {name=CW3
-m=1
-value=50f}
-C {devices/lab_pin.sym} 240 1170 0 0 {name=l83 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 240 1270 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 360 1220 0 0 {name=CW4
-m=1
-value=50f}
-C {devices/lab_pin.sym} 360 1170 0 0 {name=l85 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 360 1270 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 1220 0 0 {name=CW5
-m=1
-value=20f}
-C {devices/lab_pin.sym} 480 1170 0 0 {name=l87 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 480 1270 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 1220 0 0 {name=CW6
-m=1
-value=20f}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l89 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 600 1270 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 720 1220 0 0 {name=CW7
-m=1
-value=20f}
-C {devices/lab_pin.sym} 720 1170 0 0 {name=l91 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 720 1270 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 840 1220 0 0 {name=CW8
-m=1
-value=20f}
-C {devices/lab_pin.sym} 840 1170 0 0 {name=l93 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 840 1270 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 1220 0 0 {name=CW9
-m=1
-value=20f}
-C {devices/lab_pin.sym} 960 1170 0 0 {name=l95 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 960 1270 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1080 1220 0 0 {name=CW10
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1080 1170 0 0 {name=l97 sig_type=std_logic lab=ob}
-C {devices/lab_pin.sym} 1080 1270 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1440 1220 0 0 {name=CW13
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1440 1170 0 0 {name=l103 sig_type=std_logic lab=za}
-C {devices/lab_pin.sym} 1440 1270 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 1220 0 0 {name=CW14
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1560 1170 0 0 {name=l105 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 1560 1270 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1680 1220 0 0 {name=CW15
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1680 1170 0 0 {name=l107 sig_type=std_logic lab=cmc}
-C {devices/lab_pin.sym} 1680 1270 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 1220 0 0 {name=CW16
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1800 1170 0 0 {name=l109 sig_type=std_logic lab=vbpt}
-C {devices/lab_pin.sym} 1800 1270 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1920 1220 0 0 {name=CW17
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1920 1170 0 0 {name=l111 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 1920 1270 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2040 1220 0 0 {name=CW18
-m=1
-value=30f}
-C {devices/lab_pin.sym} 2040 1170 0 0 {name=l113 sig_type=std_logic lab=vbpo}
-C {devices/lab_pin.sym} 2040 1270 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2160 1220 0 0 {name=CW19
-m=1
-value=30f}
-C {devices/lab_pin.sym} 2160 1170 0 0 {name=l115 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2160 1270 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2280 1220 0 0 {name=CW20
-m=1
-value=30f}
-C {devices/lab_pin.sym} 2280 1170 0 0 {name=l117 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 2280 1270 0 0 {name=l118 sig_type=std_logic lab=vss}
