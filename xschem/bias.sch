@@ -18,9 +18,10 @@ sinks track both} 1700 72 0 0 0.25 0.25 {}
 T {sink line diode, 60 percent of the
 sink current} 1700 672 0 0 0.25 0.25 {}
 T {short diode tracks the cascode,
-vbnc near 0.7 V} 2420 672 0 0 0.25 0.25 {}
-T {output load line, a third of the
-tail density, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
+vbnc near 0.55 V, fa sits about
+0.2 V above vss} 2420 672 0 0 0.25 0.25 {}
+T {output load line, 4 um like the
+loads, 1:6, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
 T {20 uA in both modes} 2780 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 600 -60 600 {lab=ibias}
@@ -245,36 +246,36 @@ C {devices/lab_pin.sym} 2180 50 2 0 {name=l33 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2180 -50 2 0 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=nsk
 l=3.4u
-w=15u
-ng=3
+w=30u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.6p ad=3.6p ps=21.44u pd=21.44u
+as=7.2p ad=5.7p ps=42.88u pd=32.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1740 600 0 0 {name=l35 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 650 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=pnc
 l=4u
-w=40u
-ng=5
+w=80u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=8.8p ad=8.8p ps=50.2u pd=50.2u
+as=17.6p ad=15.2p ps=100.4u pd=83.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 0 0 0 {name=l38 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2540 50 2 0 {name=l39 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 -50 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 600 0 0 {name=ncb
 l=0.5u
-w=0.25u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.085p ad=0.085p ps=1.18u pd=1.18u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 600 0 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2540 550 2 0 {name=l42 sig_type=std_logic lab=vbnc}
@@ -293,12 +294,12 @@ C {devices/lab_pin.sym} 2900 550 2 0 {name=l45 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 650 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=po
 l=4u
-w=120u
-ng=15
+w=240u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=24p ad=24p ps=134u pd=134u
+as=48p ad=45.6p ps=268u pd=251.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpo}

@@ -10,8 +10,8 @@ flat past the cm crossover} -100 372 0 0 0.25 0.25 {}
 T {50 uA tail on the sink line, so the
 common-mode share follows the sinks} 260 1272 0 0 0.25 0.25 {}
 T {nmos input, 0.6 V leaves no room
-for a pmos pair, moderate gm keeps the
-common-mode loop margin} 260 972 0 0 0.25 0.25 {}
+for a pmos pair; wide for gm, so the
+common mode stays within 20 mV} 260 972 0 0 0.25 0.25 {}
 T {diode loads keep the error
 amplifier wideband} 260 672 0 0 0.25 0.25 {}
 T {times three into the cmc diode,
@@ -99,24 +99,24 @@ C {devices/lab_pin.sym} 1080 250 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l8 sig_type=std_logic lab=vs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=tail
 l=3.4u
-w=30u
-ng=6
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=7.2p ad=5.7p ps=42.88u pd=32.28u
+as=12.9p ad=11.4p ps=75.16u pd=64.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 1150 2 0 {name=l10 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 380 1250 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ma
 l=1u
-w=10u
+w=40u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=13.6p ad=7.6p ps=81.36u pd=40.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 900 0 0 {name=l12 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 380 850 2 0 {name=l13 sig_type=std_logic lab=da}
@@ -124,12 +124,12 @@ C {devices/lab_pin.sym} 380 950 2 0 {name=l14 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 460 900 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 1 {name=mb
 l=1u
-w=10u
+w=40u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=13.6p ad=7.6p ps=81.36u pd=40.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 900 2 0 {name=l16 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l17 sig_type=std_logic lab=db}
@@ -172,13 +172,13 @@ C {devices/lab_pin.sym} 1020 600 0 0 {name=l26 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1100 650 2 0 {name=l27 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 550 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 900 0 0 {name=nd
-l=3u
-w=28.5u
+l=2.1u
+w=40u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=6.84p ad=5.415p ps=40.88u pd=30.78u
+as=9.6p ad=7.6p ps=56.21u pd=42.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l29 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1100 850 2 0 {name=l30 sig_type=std_logic lab=cmc}

@@ -14,18 +14,20 @@ T {1.5k slow-mode degeneration, Gm a
 quarter of the fast mode} 980 972 0 0 0.25 0.25 {}
 T {shorts the degeneration in the
 fast mode, about 50 ohm} 980 72 0 0 0.25 0.25 {}
-T {0.26 mA sink, 480 um2, overdrive
-near 0.2 V for room at 1.08 V} 260 972 0 0 0.25 0.25 {}
+T {0.25 mA sink, 950 um2, wide for a
+low saturation voltage under the
+cascode at ff, 1.08 V and 105 C} 260 972 0 0 0.25 0.25 {}
 T {common-mode 40 % of the sink,
-small area for a fast cmfb pole} 260 672 0 0 0.25 0.25 {}
-T {nmos cascode, 80 uA, wide for
-room at 1.08 V} 1340 672 0 0 0.25 0.25 {}
+short for room and a fast cmfb pole} 260 672 0 0 0.25 0.25 {}
+T {nmos cascode, 80 uA, wide so it
+stays saturated on the low oa of ff, 105 C} 1340 672 0 0 0.25 0.25 {}
 T {80 uA source, 0.3 V overdrive, 720
 um2, no cascode for room at 1.08 V} 1340 72 0 0 0.25 0.25 {}
-T {class-A stage, low overdrive so
-the output reaches 0.4 V at ss_hot} 2420 972 0 0 0.25 0.25 {}
-T {0.12 mA load at low overdrive,
-reaches 0.8 V at 1.08 V, both modes} 2420 72 0 0 0.25 0.25 {}
+T {class-A stage, 16 um keeps oa above
+sink and cascode at ff, 105 C} 2420 972 0 0 0.25 0.25 {}
+T {0.13 mA load, wide for 0.8 V out at
+1.08 V, 4 um long for a flat, linear
+current; same length as its bias diode} 2420 72 0 0 0.25 0.25 {}
 T {900 ohm nulling resistor, zero on
 the output pole} 2060 372 0 0 0.25 0.25 {}
 T {45 pF miller, sets the loop
@@ -226,60 +228,60 @@ C {devices/lab_pin.sym} 1100 -50 2 0 {name=l23 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=ska
 l=3.4u
-w=140u
-ng=28
+w=280u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=28.1p ad=26.6p ps=161.2u pd=150.6u
+as=54.7p ad=53.2p ps=311.9u pd=301.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 900 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 850 2 0 {name=l26 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 950 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 1 {name=skb
 l=3.4u
-w=140u
-ng=28
+w=280u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=28.1p ad=26.6p ps=161.2u pd=150.6u
+as=54.7p ad=53.2p ps=311.9u pd=301.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 900 2 0 {name=l28 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 700 850 0 0 {name=l29 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 950 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=cma
-l=3u
-w=60u
+l=2.1u
+w=84u
 ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=12.9p ad=11.4p ps=75.16u pd=64.56u
+as=18.06p ad=15.96p ps=103.2u pd=88.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l31 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l32 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 380 650 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 1 {name=cmb
-l=3u
-w=60u
+l=2.1u
+w=84u
 ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=12.9p ad=11.4p ps=75.16u pd=64.56u
+as=18.06p ad=15.96p ps=103.2u pd=88.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 600 2 0 {name=l34 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l35 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 650 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=nca
 l=0.5u
-w=40u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=9.1p ad=7.6p ps=53.64u pd=43.04u
+as=16.7p ad=15.2p ps=96.68u pd=86.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l37 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1460 550 2 0 {name=l38 sig_type=std_logic lab=oa}
@@ -287,12 +289,12 @@ C {devices/lab_pin.sym} 1460 650 2 0 {name=l39 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1540 600 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 1 {name=ncb
 l=0.5u
-w=40u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=9.1p ad=7.6p ps=53.64u pd=43.04u
+as=16.7p ad=15.2p ps=96.68u pd=86.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1860 600 2 0 {name=l41 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1780 550 0 0 {name=l42 sig_type=std_logic lab=ob}
@@ -324,48 +326,48 @@ C {devices/lab_pin.sym} 1780 50 0 0 {name=l49 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1780 -50 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 900 0 0 {name=n2a
 l=1u
-w=13u
+w=16u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=4.42p ad=2.47p ps=27.36u pd=13.76u
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 900 0 0 {name=l59 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 2540 850 2 0 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 950 2 0 {name=l61 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 900 0 1 {name=n2b
 l=1u
-w=13u
+w=16u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=4.42p ad=2.47p ps=27.36u pd=13.76u
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2940 900 2 0 {name=l62 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2860 850 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2860 950 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=p2a
-l=2u
-w=360u
-ng=45
+l=4u
+w=1440u
+ng=180
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=69.6p ad=69.6p ps=385.4u pd=385.4u
+as=276p ad=273.6p ps=1525u pd=1508u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 0 0 0 {name=l65 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2540 50 2 0 {name=l66 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 -50 2 0 {name=l67 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 1 {name=p2b
-l=2u
-w=360u
-ng=45
+l=4u
+w=1440u
+ng=180
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=69.6p ad=69.6p ps=385.4u pd=385.4u
+as=276p ad=273.6p ps=1525u pd=1508u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2940 0 2 0 {name=l68 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2860 50 0 0 {name=l69 sig_type=std_logic lab=outn}
