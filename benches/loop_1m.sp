@@ -1,7 +1,8 @@
 * loop_1m: differential and common-mode loop gain by double injection at the ota outputs,
 * feedback network loaded, in both switch positions
-.include open_loop.spice
+.include ../netlist/skamix.spice
 .include fixture.spice
+.include open_loop.spice
 
 .param fast=1 vin=1 iin=0 sn=-1 slo=1 shi=1
 

@@ -14,6 +14,7 @@ import numpy as np
 from .errors import MeasurementError
 from .figures import phase_step_deg, ratio_db, wrap_deg
 from .loop import phase_margin, tian
+from .matching import spread
 from .ngspice import read_table
 from .noise import integrate
 from .response import biquad, cutoff
@@ -182,8 +183,25 @@ def response(folder):
     return figures
 
 
+def channel_transfer(path, frequency=BASEBAND_HZ):
+    """Complex transfer h of one matching run at frequency."""
+    table = read_table(path)
+    if "frequency" not in table or not np.iscomplexobj(table.get("h")):
+        raise MeasurementError(f"{path}: needs a frequency scale and a complex column h")
+    index = int(np.argmin(np.abs(table["frequency"] - frequency)))
+    if abs(table["frequency"][index] - frequency) > 1e-6 * frequency:
+        raise MeasurementError(f"{path}: no point at {frequency:g} Hz")
+    return table["h"][index]
+
+
+def matching(folder):
+    transfers = [channel_transfer(folder / f"matching_{channel}.txt") for channel in range(8)]
+    gain_spread, phase_spread = spread(transfers)
+    return {"gain_spread_db": gain_spread, "phase_spread_deg": phase_spread}
+
+
 BENCHES = {"beam": beam, "phase": phase, "summation": summation, "thd": thd, "noise": noise, "loop": loop,
-           "startup": startup, "offset": offset, "power": power, "response": response}
+           "startup": startup, "offset": offset, "power": power, "response": response, "matching": matching}
 
 
 def main(argv):
