@@ -34,7 +34,18 @@ build/layout/%.gds: layout/%.tcl | build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log >&2; exit 1; }
+	@! grep -n '^Error' build/layout/$*.log >&2
 	test -s $@
+
+# simulated views of the drawn cells: Magic's flat extraction, through signoff's own match,
+# with parallel fingers merged into m-multiplied devices (see layout/merge_fingers.py)
+.PHONY: extracted
+extracted: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
+	rm -f $@
+	signoff extract layout/magic.toml $* --to build/extracted/magic --out build/extracted/log/$*
+	python3 layout/merge_fingers.py build/extracted/magic/$*.spice $@
 
 # main job: the steered beam at the typical corner
 .PHONY: beam test signoff plots
@@ -50,3 +61,28 @@ signoff: netlists
 # datasheet plots from the last signoff run
 plots:
 	python3 doc/plots.py build/signoff/skamix/spec doc
+
+# sweeps outside CI: the crossings of the specification's ranges, and mismatch at the locked extremes
+SWEEP_BENCHES = headroom response noise thd_1m thd_250k loop_1m loop_250k startup summation
+CROSSINGS = ff_low_hot_bcs ff_low_hot_wcs ff_high_hot_bcs ff_high_cold_wcs ss_low_hot_bcs ss_low_cold_bcs \
+	fs_low_hot sf_low_cold tt_low_hot tt_high_cold
+MISMATCH_CORNERS = tt ss_cold ff_cold
+SWEEP_DIR = build/sweeps
+empty :=
+comma := ,
+commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
+
+# signoff sim exits 1 on a missed row as well as on a failed run, so its status is ignored
+# and the generator records both, then fails the target if anything missed
+.PHONY: crossings mismatch
+crossings: netlists
+	-signoff sim sweeps/crossings.toml $(SWEEP_BENCHES) --schematic --corner $(call commas,$(CROSSINGS)) -j 3 --out $(SWEEP_DIR)/crossings
+	python3 doc/crossings.py sweeps/crossings.toml $(SWEEP_DIR)/crossings/spec/values.csv \
+		--corners $(call commas,$(CROSSINGS)) --benches $(call commas,$(SWEEP_BENCHES))
+
+mismatch: netlists
+	-signoff sim signoff/skamix.toml offset --corner $(call commas,$(MISMATCH_CORNERS)) --samples 30 -j 2 \
+		--out $(SWEEP_DIR)/offset
+	-signoff sim signoff/skamix.toml matching --corner tt --samples 30 -j 2 --out $(SWEEP_DIR)/matching
+	python3 doc/mismatch.py signoff/skamix.toml --offset $(SWEEP_DIR)/offset/spec/values.csv \
+		--matching $(SWEEP_DIR)/matching/spec/values.csv --corners $(call commas,$(MISMATCH_CORNERS))

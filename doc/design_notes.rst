@@ -144,3 +144,108 @@ degrees but cost 0.4 dB of dynamic range.
 Fix: the error amplifier's input pair was halved in width, which lowers its gm per current and
 the loop's crossover, and Cc rose to 45 pF to bring the 1 MHz cutoff back from 1.9 MHz at
 ff_cold. Scratch runs then gave at least 58.9 degrees of common-mode margin.
+
+THD of -58 dBc at ff, 1.08 V and 105 C
+---------------------------------------
+
+At the crossing ff, 1.08 V, 105 C with res and cap bcs, the 250 kHz mode read -57.97 dBc
+(thd_250k bench, schematic of commit 6407b41), and six other crossings at 1.08 V sat within
+1 dB of -60 dBc. The third harmonic dominates. In this mode the loop gain at 100 kHz is under 2,
+so THD rests on the open-loop linearity of the OTA.
+
+The harmonics of the inner nodes were taken from a scratch copy of the bench (two passes, a
+gain run and a transient, because ``save`` of subcircuit nodes is lost after ``reset``). At that
+crossing the class-A gates (oa, ob) carried 70 mVpp differential with a third harmonic of
+283 uV, the folded nodes (fa, fb) a third harmonic of 231 uV at -37.5 dBc, and the output
+503 uV. The operating point showed two causes. The NMOS cascode sat in triode (0.115 V across
+it against a saturation voltage of 0.156 V), because oa is one class-A gate-source voltage above
+vss and that voltage is lowest at ff and 105 C. The 2 um PMOS load had 70 mV above its
+saturation voltage at the 0.83 V top of the swing, and its current varied with the output
+voltage. With an ideal current source in place of the load, the same crossing read -64.9 dBc
+and tt read -70.7 dBc against -66.8 dBc, so the load was the larger part everywhere.
+
+Attempts, each at that crossing on the schematic:
+
+1. A narrower class-A transistor (8 um) to lift oa above the cascode: -57.1 dBc. The cascode
+   left triode but the second stage lost gain.
+2. More output-stage current (1.5 and 2 times, from a narrower bias diode): -56.1 and
+   -51.7 dBc. The 2 um loads' saturation voltage rose with the current, and vbnc, which the
+   bias block takes from the vbpo line, moved with it.
+3. Fix at both causes. The loads are 1440/4 um at the same 0.13 mA, so their saturation
+   voltage stays near 0.15 V and their current is flat over the swing; their bias diode is 4 um
+   long as well, so the ratio tracks over process (review case F2). The sinks and cascodes are
+   twice as wide and the cascode bias diode twice as wide, which puts fa about 40 mV lower
+   with both devices saturated at ff and 105 C. The class-A transistor is 16 um wide for more
+   gain. The crossing then read -63.3 dBc and the locked corners -67.5 dBc at worst (thd_250k
+   at ff_cold), against -62.57 dBc before.
+
+The -70 dBc stretch is still missed in the 250 kHz mode. The remaining third harmonic is the
+class-A stage's own (about 200 uV at oa), whose gain into the 12 kohm feedback resistors is only
+about 7. More current there costs 0.3 mW in the 250 kHz mode, where the typical power is
+1.10 mW of the 1.2 mW allowed.
+
+Output common mode 39 mV low at ss_cold
+---------------------------------------
+
+After the sinks were widened, the start-up bench never settled at ss_cold: the output common
+mode sat at 561 mV in the 1 MHz mode, outside the 30 mV window. The common-mode sinks must
+carry 3.0 to 3.5 times the error amplifier's tail current depending on corner and mode, while
+the balanced amplifier delivers about 3.1 times. The 10 um input pair (0.2 mS) turned the
+6.9 uA of imbalance into 39 mV.
+
+Fix: the error amplifier's input pair is 40 um wide, four times the gm per current. The output
+common mode now stays within 585 to 617 mV over both modes and the four corners (headroom
+bench, schematic). The common-mode phase margin at ff_cold fell from 69.9 to 57.5 degrees in
+the 1 MHz mode.
+
+Extracted beamformer six to twenty times slower
+-----------------------------------------------
+
+Magic writes every drawn finger as its own device, 892 in the OTA and 31 in the CMFB. With those
+netlists one beam run took 916 s and one offset sample 549 s at tt, so the offset rows alone
+(30 samples) would have taken hours.
+
+Fix: ``make extracted`` takes Magic's netlist through signoff's own match
+(``signoff extract layout/magic.toml``) and merges fingers that share gate, bulk, model, width,
+length and the same two channel nets into one device with ``m`` fingers
+(``layout/merge_fingers.py``). The kit's mismatch model scales its sigma by 1/sqrt(m w l), and
+junction areas are averaged over the fingers, so nothing but the device count changes. The
+beam run at tt then took 2 minutes, and loop_1m at tt read 68.87 and 68.63 degrees (differential
+and common mode) on both netlists. signoff/core.toml and signoff/skamix.toml name the merged
+files as ``extracted``; signoff's pex check holds them to the schematic and to Magic's
+capacitance.
+
+Layout scripts
+--------------
+
+These failures were met while the OTA and CMFB scripts were brought to a clean DRC and LVS run.
+
+- rppd drawn by Magic carries no EXTBlock layer, so the deck saw no resistor. The CMFB script
+  puts a ``MASKHINTS_EXTBLOCK`` property over the resistor poly plus 0.18 um. Magic drops the
+  hint without a message when its four numbers are separated by more than one space, so the
+  script builds it with ``join``.
+- The kit's via procedures check the box in internal units and draw nothing under the
+  magicrc's ``units microns``. The scripts switch to internal units around each call.
+- Magic already has ``snap``, ``drop`` and ``units`` commands, and the kit's generators call
+  ``units``. Procedures of those names broke the generators, so the scripts use other names.
+- ``magic::gencell_makecell`` leaves the new device as the edit cell. The OTA script loads its
+  top cell again after each device is made.
+- With ``conn_gates 1`` the generator's metal2 gate bar came 0.105 um from the source and drain
+  strips (M2.b). The OTA keeps gate bars on metal1 and adds its own via stacks beyond the strips.
+- LVS drops a dummy only when gate, source and drain are one net. End fingers that shared a
+  bias gate bar counted as extra devices, so dummies are separate one-finger devices with the
+  gate tied to an outer column.
+- Tap columns that crossed tap rows gave overlapping contact arrays (Cnt.b). Column contacts
+  stop 0.6 um short of each row.
+- A Tcl error ends a Magic script with exit status 0. The Makefile rule removes the old GDS
+  first, rejects a log with an ``Error`` line and checks that the GDS was written.
+
+Output load line over process
+-----------------------------
+
+The class-A loads (2 um long) were mirrored from a 4 um diode in the bias block, so their ratio
+moved with process. Both are now 4 um long (1440 um loads, 240 um diode, 6:1). Operating points
+of the schematic with the extracted cells left out (scratch runs of the headroom deck) put the
+load current at 133.2, 126.9, 126.1 and 141.3 uA at tt, ss_hot, ss_cold and ff_cold in the
+1 MHz mode, 6.00 to 6.08 times the diode's current, and within 0.1 uA of that in the 250 kHz
+mode. The class-A transistors carry 101 to 110 uA; the rest flows into the feedback resistors.
