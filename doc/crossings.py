@@ -5,13 +5,12 @@ Writes doc/crossings.rst, and exits 1 when a figure misses or was not measured.
 
 import argparse
 import sys
-import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from skamix_meas import MeasurementError  # noqa: E402
-from skamix_meas.runs import bench_of, commit, holds, list_table, read_config, read_values  # noqa: E402
+from skamix_meas.runs import wrap, write_page, bench_of, commit, holds, list_table, read_config, read_values  # noqa: E402
 
 PASSIVES = ("res", "cap", "hbt")
 
@@ -52,10 +51,6 @@ def corner_cells(corner):
     passives = {corner.get(key, "typical") for key in PASSIVES}
     return [corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
             passives.pop() if len(passives) == 1 else ", ".join(corner.get(key, "typical") for key in PASSIVES)]
-
-
-def wrap(line):
-    return textwrap.fill(line, 100) if len(line) > 100 and not line.startswith((" ", "..")) else line
 
 
 def page(config, value_files, corners, benches, command, source):
@@ -104,14 +99,8 @@ def main(argv):
     parser.add_argument("--command", default="make crossings")
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
     options = parser.parse_args(argv[1:])
-    try:
-        text, missed = page(options.config, options.values, options.corners.split(","), options.benches.split(","),
-                            options.command, commit())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    Path(options.out).write_text(text + "\n")
-    return 1 if missed else 0
+    return write_page(lambda: page(options.config, options.values, options.corners.split(","),
+                                   options.benches.split(","), options.command, commit()), options.out)
 
 
 if __name__ == "__main__":

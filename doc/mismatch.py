@@ -6,13 +6,12 @@ Writes doc/mismatch.rst, and exits 1 when an offset misses its limit or a corner
 import argparse
 import re
 import sys
-import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from skamix_meas import MeasurementError  # noqa: E402
-from skamix_meas.runs import bench_of, commit, holds, limit_text, list_table, read_config, read_values  # noqa: E402
+from skamix_meas.runs import wrap, write_page, bench_of, commit, holds, limit_text, list_table, read_config, read_values  # noqa: E402
 
 SAMPLES = re.compile(r"^3sigma of (\d+) samples$")
 
@@ -64,10 +63,6 @@ def matching_table(rows, values):
     return body
 
 
-def wrap(line):
-    return textwrap.fill(line, 100) if len(line) > 100 and not line.startswith((" ", "..")) else line
-
-
 def page(config, offset_file, matching_file, corners, command, source):
     rows, _ = read_config(config)
     offsets, spreads = read_values(offset_file), read_values(matching_file)
@@ -104,14 +99,8 @@ def main(argv):
     parser.add_argument("--command", default="make mismatch")
     parser.add_argument("--out", default=str(ROOT / "doc" / "mismatch.rst"))
     options = parser.parse_args(argv[1:])
-    try:
-        text, missed = page(options.config, options.offset, options.matching, options.corners.split(","),
-                            options.command, commit())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    Path(options.out).write_text(text + "\n")
-    return 1 if missed else 0
+    return write_page(lambda: page(options.config, options.offset, options.matching, options.corners.split(","),
+                                   options.command, commit()), options.out)
 
 
 if __name__ == "__main__":

@@ -31,7 +31,11 @@ SUMMARY = [
     ("startup", "start-up to within 30 mV of vcm", "at most 20 us", "max"),
     ("power_1m", "power, 1 MHz mode, tt", "at most 2.5 mW", "max"),
     ("power_250k", "power, 250 kHz mode, tt", "at most 1.2 mW", "max"),
+    ("thd_250k_crossing", "THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives", "at most -60 dBc", "max"),
 ]
+
+VIEW = ("the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the "
+        "commutators, feedback network and bias block from their schematics")
 
 
 def read(path):
@@ -79,17 +83,21 @@ def summary(values, units, run):
 def full(values, units, run):
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
              "Results by corner", "=================", "",
-             f"Every figure below comes from {run} on the schematic netlists. Noise is an",
+             f"Every figure below comes from {run}, with {VIEW}. Noise is an",
              "estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a",
              "mode or a switch position, the cell lists them in that order. The offset rows give the mean",
-             "less and plus three sigma of 30 mismatch samples at tt.", "",
+             "less and plus three sigma of 30 mismatch samples at tt. The last column holds rows that run",
+             "at a corner with other conditions, named beside the value.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
-    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += [f"     - {corner}" for corner in CORNERS] + ["     - other"]
     for row in values:
         lines += [f"   * - {row}", f"     - {units.get(row, '') or '-'}"]
         for corner in CORNERS:
             numbers = values[row].get(corner, [])
             lines.append("     - " + (", ".join(f"{number:.4g}" for number in numbers) or "-"))
+        others = [f"{number:.4g} ({where})" for where, numbers in values[row].items() if where not in CORNERS
+                  for number in numbers]
+        lines.append("     - " + (", ".join(others) or "-"))
     return "\n".join(lines) + "\n"
 
 

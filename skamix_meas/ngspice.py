@@ -8,6 +8,17 @@ import numpy as np
 from .errors import MeasurementError
 
 
+def read_text(path):
+    """The text of a result file, or a MeasurementError that names it."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+
 def read_table(path):
     """Return {name: array} from a wrdata file written after `set wr_singlescale` and `set wr_vecnames`.
 
@@ -16,12 +27,7 @@ def read_table(path):
     back as one complex array. Every other column is a real array. Blank lines are skipped.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
         raise MeasurementError(f"{path}: empty file")

@@ -4,11 +4,14 @@ what the doc generators need to cite them."""
 import csv
 import math
 import subprocess
+import sys
+import textwrap
 import tomllib
 from collections import namedtuple
 from pathlib import Path
 
 from .errors import MeasurementError
+from .ngspice import read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -19,12 +22,7 @@ Value = namedtuple("Value", "row corner detail value unit netlist")
 def read_values(path):
     """Return the Values of a values.csv; where splits into the corner and what follows its comma."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or any(column not in reader.fieldnames for column in COLUMNS):
         raise MeasurementError(f"{path}: header is not {','.join(COLUMNS)}")
@@ -112,3 +110,19 @@ def list_table(title, header, body, widths):
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return lines + [""]
+
+
+def write_page(make_page, out):
+    """Write the page that make_page() returns as (text, missed); exit status 1 when it missed or failed."""
+    try:
+        text, missed = make_page()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(out).write_text(text + "\n")
+    return 1 if missed else 0
+
+
+def wrap(line):
+    """A line of a page, folded at 100 characters unless it is indented or a directive."""
+    return textwrap.fill(line, 100) if len(line) > 100 and not line.startswith((" ", "..")) else line
