@@ -64,7 +64,7 @@ plots:
 
 # sweeps outside CI: the crossings of the specification's ranges, and mismatch at the locked extremes
 SWEEP_BENCHES = headroom response noise thd_1m thd_250k loop_1m loop_250k startup summation
-CROSSINGS = ff_low_hot_bcs ff_low_hot_wcs ff_high_hot_bcs ff_high_cold_wcs ss_low_hot_bcs ss_low_cold_bcs \
+CROSSINGS = ff_low_hot_bcs ff_low_hot_wcs ff_high_hot_bcs ff_high_cold_wcs ss_low_hot_bcs ss_cold_bcs \
 	fs_low_hot sf_low_cold tt_low_hot tt_high_cold
 MISMATCH_CORNERS = tt ss_cold ff_cold
 SWEEP_DIR = build/sweeps
@@ -76,13 +76,13 @@ commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 # and the generator records both, then fails the target if anything missed
 .PHONY: crossings mismatch
 crossings: netlists
-	-signoff sim sweeps/crossings.toml $(SWEEP_BENCHES) --schematic --corner $(call commas,$(CROSSINGS)) -j 3 --out $(SWEEP_DIR)/crossings
+	-signoff sim sweeps/crossings.toml $(SWEEP_BENCHES) --schematic --corner $(call commas,$(CROSSINGS)) -j 4 --out $(SWEEP_DIR)/crossings
 	python3 doc/crossings.py sweeps/crossings.toml $(SWEEP_DIR)/crossings/spec/values.csv \
 		--corners $(call commas,$(CROSSINGS)) --benches $(call commas,$(SWEEP_BENCHES))
 
 mismatch: netlists
-	-signoff sim signoff/skamix.toml offset --corner $(call commas,$(MISMATCH_CORNERS)) --samples 30 -j 2 \
+	-signoff sim signoff/skamix.toml offset --corner $(call commas,$(MISMATCH_CORNERS)) --samples 30 -j 4 \
 		--out $(SWEEP_DIR)/offset
-	-signoff sim signoff/skamix.toml matching --corner tt --samples 30 -j 2 --out $(SWEEP_DIR)/matching
+	-signoff sim signoff/skamix.toml matching --corner tt --samples 30 -j 4 --out $(SWEEP_DIR)/matching
 	python3 doc/mismatch.py signoff/skamix.toml --offset $(SWEEP_DIR)/offset/spec/values.csv \
 		--matching $(SWEEP_DIR)/matching/spec/values.csv --corners $(call commas,$(MISMATCH_CORNERS))

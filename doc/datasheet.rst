@@ -10,10 +10,10 @@ biquad whose second pole is the OTA's own unity-gain frequency. The output is th
 sequence-weighted sum of the inputs, with a gain of R2/R1 (about pi/2) a channel, so eight
 in-phase 100 mVpp channels mixed by square waves reach 0.8 Vpp.
 
-Every figure in this datasheet comes from the schematic netlists (nothing is drawn yet) and was
-made by ``signoff run signoff/skamix.toml``; ``doc/results.rst`` lists each one by corner. The
-layout, its extraction and the Verilog-A model are not built, so area and model agreement are
-not reported.
+Every figure in this datasheet was made by ``signoff run signoff/skamix.toml`` with the OTA and
+CMFB extracted from their layouts and the commutators, feedback network and bias block as
+schematics; ``doc/results.rst`` lists each one by corner and names the run. The Verilog-A model
+is not built, so model agreement is not reported.
 
 Blocks
 ------
@@ -29,10 +29,11 @@ Blocks
    * - ota
      - PMOS input pair 800/2 um on split 0.33 mA tails, rsil degeneration between the sources
        (shorted by a PMOS switch in the 1 MHz mode), NMOS folded cascode, class-A second stage
-       at 0.12 mA, 45 pF Miller capacitors with 900 ohm nulling resistors
+       of 0.11 mA into 1440/4 um loads of 0.13 mA, 45 pF Miller capacitors with 900 ohm nulling
+       resistors
    * - cmfb
-     - 100 kohm rppd sense with 0.94 pF bypass, NMOS pair against vcm, current output into the
-       common-mode share (40 %) of the folded-cascode sinks
+     - 100 kohm rppd sense with 0.94 pF bypass, NMOS pair (40/1 um) against vcm, current output
+       into the common-mode share (40 %) of the folded-cascode sinks
    * - fbnet
      - R2 of 12 kohm rsil a side, C1 base and the slow-mode cap_cmim bank with its switches
    * - bias
@@ -85,7 +86,9 @@ Inputs are driven through 500 ohm a side at 0.3 V, sequences and mode through 50
 edges on the 200 MHz grid, vcm through 1 kohm, ibias from 20 uA with 1 Mohm in parallel, and each
 output is loaded with 2 pF. Tones are coherent with their records. The corners are tt (1.2 V,
 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with the
-rsil and cap_cmim corners that go with them. Noise is an estimate: ngspice has no periodic noise
+rsil and cap_cmim corners that go with them, and the project corner ss_cold_bcs (ss, 1.08 V,
+-40 C, bcs passives), the worst crossing for THD in the 250 kHz mode (``doc/crossings.rst``).
+Noise is an estimate: ngspice has no periodic noise
 analysis, so the bench takes the mean of ``.noise`` in the two frozen switch states.
 
 Results
@@ -101,7 +104,7 @@ Frequency response
 .. image:: response.png
 
 Channel gain of all eight channels driven in phase with the sequences frozen at +1 (response
-bench), both modes, four corners. The cutoff follows the rsil corner and its temperature
+bench), both modes, the four locked corners. The cutoff follows the rsil corner and its temperature
 coefficient, because the feedback pole is R2 C1, and the 1 MHz mode's Q follows the input pair's
 gm, which is not degenerated. The cutoff ratio between the modes and the fitted Q are printed
 as figures with no limit.
@@ -132,16 +135,23 @@ both modes (row ``tail_headroom``, at least 100 mV), the summing-node voltage
 (``input_pin_current``) and the output common mode in both modes (``output_common_mode``).
 ``doc/results.rst`` lists them by corner.
 
-Area
-----
+Layout and area
+---------------
 
-Not reported: the OTA and CMFB are not drawn yet. The schematic holds 0.21 mm2 of cap_cmim
-(C1 and its bank 0.14 mm2, the Miller capacitors 0.06 mm2).
+.. image:: layout_ota.png
+
+The OTA (above) and the CMFB (``layout_cmfb.png``) are drawn by ``layout/ota.tcl`` and
+``layout/cmfb.tcl``. The OTA measures 312.8 by 396.8 um
+(0.124 mm2), of which the Miller capacitors take the lower half, and the CMFB 4723 um2 (signoff's
+``area_um2`` figures of ``signoff run signoff/core.toml`` at commit cc8d5c1). The commutators,
+the feedback network and the bias block are not drawn; the schematic holds 0.14 mm2 of cap_cmim
+in C1 and its bank.
 
 Limitations
 -----------
 
 The filter cutoff moves with the rsil corner and temperature (about 0.8 to 1.6 MHz in the
-1 MHz mode), which the beam rows accept but a broadband echo near 1 MHz would see. Dynamic range,
-THD and phase margin bind on the extracted layout, which does not exist yet; their figures here
-are schematic figures and stay open in ``signoff/pending``.
+1 MHz mode), which the beam rows accept but a broadband echo near 1 MHz would see. The stretch
+rows of dynamic range (69 dB) and of THD in the 250 kHz mode (-70 dBc) are missed and listed in
+``signoff/pending`` with their figures. The commutators, the feedback network and the bias block
+are not drawn, so their wiring is an estimate.

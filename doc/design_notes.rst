@@ -249,3 +249,15 @@ of the schematic with the extracted cells left out (scratch runs of the headroom
 load current at 133.2, 126.9, 126.1 and 141.3 uA at tt, ss_hot, ss_cold and ff_cold in the
 1 MHz mode, 6.00 to 6.08 times the diode's current, and within 0.1 uA of that in the 250 kHz
 mode. The class-A transistors carry 101 to 110 uA; the rest flows into the feedback resistors.
+
+Dynamic range stretch out of reach
+----------------------------------
+
+The 69 dB stretch row is missed at ss_hot (66.86 dB with the extracted OTA and CMFB). There the
+resistors give 84 uV and the transistors 97 uV of output noise from 1 kHz to 1 MHz (noise bench).
+The resistors alone would allow 70.5 dB, so 69 dB needs the transistor share under about 55 uV,
+a third of its noise power. The largest share is the input pair's channel noise, followed by
+the sinks and the common-mode sinks; in weak inversion their input-referred power falls only
+as the pair current rises, so about three times the 0.34 mA tails would be needed, which the
+2.5 mW of the 1 MHz mode does not allow (1.76 mW at tt now). The sink widening of the THD fix
+cost 0.09 dB at ss_hot (66.95 to 66.86 dB). No circuit change was made for the stretch row.

@@ -169,3 +169,84 @@ same kind of failing case.
      - minor
      - Two small switches park the bank plates at vss when it is idle.
      - Every bench's operating point at every corner.
+
+Corners, crossings and layout
+-----------------------------
+
+The first cut was read again once it met every row on the schematic, and its benches were run
+at crossings of the specification's ranges (``make crossings``, ``doc/crossings.rst``). The cases
+below, and the changes that drawing the OTA and CMFB brought, were checked in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - At ff, 1.08 V, 105 C with bcs passives the 250 kHz mode read -57.97 dBc. The NMOS
+       cascode sat in triode under the low class-A gate voltage, and the 2 um class-A loads
+       ran out of room and linearity at the top of the swing.
+     - serious
+     - 4 um loads at low saturation voltage, wider sinks, cascodes and cascode bias diode,
+       16 um class-A stage (design notes, three attempts).
+     - Row ``thd_250k_crossing`` (ff_cold at 1.08 V and 105 C), and every row at the project
+       corner ``ss_cold_bcs`` (ss, 1.08 V, -40 C, bcs passives, which an ``at`` condition cannot
+       set), both on the extracted OTA and CMFB in ``signoff run signoff/skamix.toml``; the
+       other crossings in ``doc/crossings.rst`` (schematic, outside CI).
+   * - F2
+     - The class-A loads (2 um) were mirrored from a 4 um diode, so their current did not
+       track over process.
+     - minor
+     - Loads and diode both 4 um long. The loads carry 6.00 to 6.08 times the diode current at
+       the four corners (schematic operating points).
+     - Headroom bench, row ``output_load_line``; design notes.
+   * - F3
+     - The loop benches repeated the top-level wiring with the OTA outputs opened.
+     - minor
+     - ``skamix_core`` has the OTA outputs as ports and ``skamix`` ties them to outp and outn;
+       the loop benches open them there.
+     - ``loop_1m``, ``loop_250k``; fault ``channel_crossed`` patches the core.
+   * - F4
+     - Gain and phase spread across the channels set the sidelobes and were not measured.
+     - minor
+     - Matching bench: each channel alone at 500 kHz, 30 mismatch samples.
+     - Rows ``channel_gain_spread`` and ``channel_phase_spread`` (no limit);
+       ``doc/mismatch.rst``.
+   * - X1
+     - Widening the sinks left the common-mode sinks needing 3.0 to 3.5 times the error
+       amplifier's tail, and the 10 um error pair put the output common mode 39 mV low at
+       ss_cold, outside the start-up window.
+     - serious
+     - Error pair four times wider. The output common mode stays within 587 to 620 mV.
+     - ``startup`` (30 mV window), ``headroom`` (``output_common_mode``), ``pm_cm_1m`` and
+       ``pm_cm_250k``.
+   * - X2
+     - Offset was shown only at tt; the slow and fast corners move the sink and load gm.
+     - minor
+     - None needed: 30 samples at ss_cold and ff_cold stay within the tt spread.
+     - ``make mismatch``, ``doc/mismatch.rst``.
+   * - L1
+     - The drawn OTA adds about 6.5 pF of wiring (sa and sb 580 fF, the summing nodes 345 fF,
+       the outputs 894 fF), against wire estimates of 20 to 50 fF.
+     - minor
+     - None needed: the extracted cells meet every row at every corner.
+     - Every row of ``signoff/skamix.toml`` on the extracted netlists; ``core_pm_dm`` of
+       ``signoff/core.toml``.
+   * - L2
+     - Magic's flat netlists hold 892 separate fingers in the OTA; one offset sample took 549 s,
+       so CI would take hours.
+     - serious
+     - Parallel fingers merged into m-multiplied devices, which the kit's mismatch model
+       scales by 1/sqrt(m w l).
+     - Tests of ``layout/merge_fingers.py``; signoff's pex check holds the merged netlists to
+       the schematic and to Magic's capacitance.
+   * - L3
+     - A slip in the layout script that wires one input-pair unit to the other input lowers the
+       pair's gm and adds offset, which a phase-margin row need not see.
+     - minor
+     - Planted as a fault on the layout script.
+     - ``[[fault]]`` of ``signoff/core.toml``, caught by lvs.

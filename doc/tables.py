@@ -3,13 +3,17 @@
 Writes doc/results.rst and the block between the results markers of README.md.
 """
 
-import csv
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+sys.path.insert(0, str(ROOT))
+from skamix_meas import MeasurementError  # noqa: E402
+from skamix_meas.runs import read_values  # noqa: E402
+
+# the locked corners, then the project corner at the worst crossing
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs")
 
 # row, label, limit text, and how the worst value is picked: least (min), greatest (max),
 # largest magnitude (abs) or farthest from 9 degrees (abs9)
@@ -39,13 +43,12 @@ VIEW = ("the OTA and CMFB extracted from their layouts (Magic, parallel fingers 
 
 
 def read(path):
+    """Return ({row: {where: [values]}}, {row: unit}); where is the corner, with a row's own conditions."""
     values = defaultdict(lambda: defaultdict(list))
     units = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split(",")[0].strip()
-            values[record["row"]][corner].append(float(record["value"]))
-            units[record["row"]] = record["unit"]
+    for value in read_values(path):
+        values[value.row][value.corner].append(value.value)
+        units[value.row] = value.unit
     return values, units
 
 
@@ -86,8 +89,9 @@ def full(values, units, run):
              f"Every figure below comes from {run}, with {VIEW}. Noise is an",
              "estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a",
              "mode or a switch position, the cell lists them in that order. The offset rows give the mean",
-             "less and plus three sigma of 30 mismatch samples at tt. The last column holds rows that run",
-             "at a corner with other conditions, named beside the value.", "",
+             "less and plus three sigma of 30 mismatch samples at tt. ss_cold_bcs is the project's corner at",
+             "the worst crossing (ss, 1.08 V, -40 C, bcs passives). The last column holds rows that run at",
+             "a corner with other conditions, named beside the value.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
     lines += [f"     - {corner}" for corner in CORNERS] + ["     - other"]
     for row in values:
@@ -101,18 +105,22 @@ def full(values, units, run):
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
+def main(argv, root=ROOT):
     if len(argv) != 3:
         print("usage: python3 doc/tables.py VALUES_CSV RUN_NAME", file=sys.stderr)
         return 2
-    values, units = read(argv[1])
-    (ROOT / "doc" / "results.rst").write_text(full(values, units, argv[2]))
-    readme = ROOT / "README.md"
+    try:
+        values, units = read(argv[1])
+    except MeasurementError as error:
+        print(f"doc/tables.py: {error}", file=sys.stderr)
+        return 1
+    readme = root / "README.md"
     text = readme.read_text()
     start, end = text.find("<!-- results"), text.find("<!-- end of results -->")
     if start < 0 or end < 0:
         print("README.md has no results block", file=sys.stderr)
         return 1
+    (root / "doc" / "results.rst").write_text(full(values, units, argv[2]))
     readme.write_text(text[:start] + summary(values, units, argv[2]) + text[end + len("<!-- end of results -->"):])
     return 0
 

@@ -134,6 +134,19 @@ proc stretch {x bottom top y} {
     vbar m1 $x [expr {min($bottom + 0.07, $y)}] [expr {max($top - 0.07, $y)}] 0.26
 }
 
+# every column of a device: even columns up to a bus with a via, odd columns to its ring
+proc columns {x l nf bottom top bus ring_y} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set column_x [column $x $l $nf $k]
+        if {$k % 2 == 0} {
+            stretch $column_x $bottom $top $bus
+            via 1 $column_x $bus
+        } else {
+            stretch $column_x $bottom $top $ring_y
+        }
+    }
+}
+
 proc gate_down {x pad y} {
     vbar m1 $x [expr {$pad + 0.08}] $y 0.26
 }
@@ -235,15 +248,7 @@ ring $pair_left $tap $pair_right $lower_ring psd psc
 
 # tail
 lassign [mos_at $tail_cell $tail_x $lower_top $tail_w] bottom top pad
-for {set k 0} {$k <= $tail_nf} {incr k} {
-    set x [column $tail_x $tail_l $tail_nf $k]
-    if {$k % 2 == 0} {
-        stretch $x $bottom $top $t_bus
-        via 1 $x $t_bus
-    } else {
-        stretch $x $bottom $top $lower_ring
-    }
-}
+columns $tail_x $tail_l $tail_nf $bottom $top $t_bus $lower_ring
 set gate_x [expr {[column $tail_x $tail_l $tail_nf 0] + ($tail_l + 0.38) / 2.0}]
 gate_down $gate_x $pad $vs_bus
 via 1 $gate_x $vs_bus
@@ -257,15 +262,7 @@ set diode_top [expr {$lower_ring + $tap + 0.5 + 0.08 + 0.22 + $diode_w}]
 lassign [mos_at $diode_cell $diode_x $diode_top $diode_w] bottom top pad
 set cmc_high [expr {$diode_top + $bus}]
 set diode_ring [expr {$diode_top + 2 * $bus - 0.1}]
-for {set k 0} {$k <= $diode_nf} {incr k} {
-    set x [column $diode_x $diode_l $diode_nf $k]
-    if {$k % 2 == 0} {
-        stretch $x $bottom $top $cmc_high
-        via 1 $x $cmc_high
-    } else {
-        stretch $x $bottom $top $diode_ring
-    }
-}
+columns $diode_x $diode_l $diode_nf $bottom $top $cmc_high $diode_ring
 stretch [column $diode_x $diode_l $diode_nf 0] $bottom $top [expr {$pad - 0.08}]
 stretch [column $diode_x $diode_l $diode_nf $diode_nf] $bottom $top [expr {$pad - 0.08}]
 set diode_right [expr {$diode_x + $diode_inner}]

@@ -35,6 +35,16 @@ def test_crossing_results_of_known_values():
         ("thd -65.2 dBc", "pass (stretch miss: thd_stretch)", False)
 
 
+def test_crossing_leaves_out_rows_held_at_their_own_conditions():
+    rows, _ = read_config(CONFIG)
+    values = read_values(CASES / "sweep_crossings.csv")
+    figures, result, _ = crossings.judge(rows, values, "ss_low_hot_bcs", "thd")
+    assert "thd_hot_low" not in figures + result
+    assert not crossings.held_here(rows["thd_hot_low"], "ss_low_hot_bcs")
+    assert not crossings.held_here(rows["thd_hot_low"], "ff_cold")
+    assert crossings.held_here(rows["thd"], "ff_cold")
+
+
 def test_crossing_low_value_misses_in_either_order():
     rows, _ = read_config(CONFIG)
     values = read_values(CASES / "sweep_crossings.csv")
@@ -141,3 +151,51 @@ def test_mismatch_main_fails_on_a_missing_or_garbled_file(tmp_path, text):
             "--corners", "tt", "--out", str(out)]
     assert mismatch.main(argv) == 1
     assert not out.exists()
+
+
+# results tables
+
+tables = load("tables")
+RESULTS = CASES / "results_values.csv"
+
+
+def test_tables_worst_in_either_order():
+    for numbers in ([-69.7, -64.2, -67.4], [-64.2, -67.4, -69.7]):
+        assert tables.worst(numbers, "max") == -64.2
+        assert tables.worst(numbers, "min") == -69.7
+    assert tables.worst([8.2, 9.4], "abs9") == 8.2 and tables.worst([9.4, 8.2], "abs9") == 8.2
+    assert tables.worst([-1.2, 0.9], "abs") == -1.2 and tables.worst([0.9, -1.2], "abs") == -1.2
+
+
+def test_tables_summary_names_the_corner_of_the_worst():
+    values, units = tables.read(RESULTS)
+    text = tables.summary(values, units, "run X")
+    assert "| THD, 250 kHz mode | at most -60 dBc | -64.2 dBc | ss_hot |" in text
+    assert "| -63.3 dBc | ff_cold temp=105 vdd=1.08 |" in text
+    assert "| 66.9 dB | ss_hot |" in text
+    assert "| 8.2 deg | ss_hot |" in text
+    assert "-10 to 11.4 mV (mean and 3 sigma) | tt, 30 samples |" in text
+    assert "| power, 1 MHz mode, tt | at most 2.5 mW | not run | |" in text
+
+
+def test_tables_full_puts_the_project_corner_and_other_conditions_in_their_columns():
+    values, units = tables.read(RESULTS)
+    text = tables.full(values, units, "run X")
+    block = text[text.index("   * - thd_250k\n"):].split("   * - ")[1].splitlines()
+    # unit, then tt, ss_hot, ss_cold (not run), ff_cold, ss_cold_bcs and other conditions (none)
+    assert [line.strip() for line in block] == ["thd_250k", "- dBc", "- -69.7", "- -64.2", "- -", "- -67.4",
+                                                "- -65", "- -"]
+    assert "-63.3 (ff_cold temp=105 vdd=1.08)" in text
+
+
+def test_tables_main_fails_on_a_missing_or_garbled_file(tmp_path):
+    (tmp_path / "doc").mkdir()
+    readme = tmp_path / "README.md"
+    readme.write_text("<!-- results -->\n<!-- end of results -->\n")
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\nthd_250k,tt,x,dBc,extracted\n")
+    for path in (tmp_path / "none.csv", garbled):
+        assert tables.main(["tables.py", str(path), "run X"], root=tmp_path) == 1
+        assert not (tmp_path / "doc" / "results.rst").exists()
+    assert tables.main(["tables.py", str(RESULTS), "run X"], root=tmp_path) == 0
+    assert "run X" in readme.read_text() and (tmp_path / "doc" / "results.rst").exists()

@@ -55,3 +55,11 @@ unit = "dB"
 stretch = true
 samples = 30
 statistic = "3sigma"
+
+[[spec]]
+name = "thd_hot_low"
+figure = "thd.thd_dbc"
+max = -60
+unit = "dBc"
+corners = ["ff_cold"]
+at = {vdd = 1.08, temp = 105}

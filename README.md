@@ -22,10 +22,15 @@ Section 3).
 
 ## Results
 
-Figures of the run `signoff run signoff/skamix.toml` on the committed schematics (view:
-schematic, since nothing is drawn yet). Each cell names the corner of the worst figure over tt,
-ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the offset rows are
-30 mismatch samples at tt. Noise is an estimate from `.noise` in the two frozen switch states.
+Figures of the run `signoff run signoff/skamix.toml` named in the table's first line, with the
+OTA and CMFB extracted from their layouts (Magic's netlists with parallel fingers merged, see
+`layout/merge_fingers.py`) and the commutators, feedback network and bias block as schematics.
+Each cell names the corner of the worst figure over the locked corners tt, ss_hot (1.08 V,
+105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C) and the project corner ss_cold_bcs
+(ss, 1.08 V, -40 C, bcs passives), the worst crossing of the specification's ranges for THD in the
+250 kHz mode; the offset rows are 30 mismatch samples at tt. Noise is an estimate from `.noise` in
+the two frozen switch states. The last row runs the thd_250k bench at ff with bcs passives,
+1.08 V and 105 C, the other crossing that comes near the THD limit.
 
 <!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19); do not edit by hand -->
 
@@ -53,18 +58,46 @@ ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C); the
 
 Open rows and parts not built yet are listed in `signoff/pending`, which CI prints.
 
+## Drawn cells
+
+The OTA and its CMFB are drawn by short Magic Tcl scripts (`layout/ota.tcl`, `layout/cmfb.tcl`)
+from the kit's device generators, with the input pair in two cross-coupled pairs of wells, every
+matched pair interdigitated common-centroid with dummies, and the Miller capacitors, nulling
+resistors and degeneration resistor mirrored about the axis. `signoff run signoff/core.toml`
+judges them alone: DRC with the kit's KLayout deck, LVS and extraction by Magic, row `core_pm_dm`
+on the `core_loop` bench, and a planted layout fault. Layout plots are `doc/layout_ota.png` and
+`doc/layout_cmfb.png`.
+
+Figures of `signoff run signoff/core.toml` at commit cc8d5c1 (SIGNOFF PASS), extracted layouts:
+
+| figure | limit | value |
+|---|---|---|
+| DRC, kit's KLayout deck | no violation | none, both cells |
+| LVS | match | match, both cells |
+| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 68.16 deg worst (ss_cold, 250 kHz mode); 68.2 to 69.5 deg over the four corners |
+| OTA area | | 312.8 x 396.8 um, 0.124 mm2 |
+| CMFB area | | 4723 um2 |
+| extracted wiring capacitance | | 6508 fF (OTA), 190 fF (CMFB) |
+| planted layout fault (an input-pair unit wired to sumn) | caught | caught by lvs |
+
 ## Use
 
-Build the netlists and run the main job, the steered beam at the typical corner:
+Build the netlists, the layouts and their extracted netlists, then run the main job, the steered
+beam at the typical corner:
 
+    make netlists layout extracted
     make beam
 
 Run the tests of the measurement code (what `.ci/run` calls before `signoff run`):
 
     python3 -m pytest -q
 
-`make signoff` runs every bench at every corner (about 15 minutes on 8 cores), and `make plots`
-redraws the datasheet plots from that run (needs matplotlib).
+`make signoff` runs every bench at every corner (about 20 minutes on 8 cores), and `make plots`
+redraws the datasheet plots from that run (needs matplotlib). Two sweeps stay outside CI:
+`make crossings` runs the shortest bench of each block at ten crossings of process, supply,
+temperature and passives on the schematics and writes `doc/crossings.rst`, and `make mismatch`
+runs the offset bench with 30 samples at tt, ss_cold and ff_cold and the channel-matching bench
+and writes `doc/mismatch.rst`. Both exit non-zero when a figure misses, after writing the table.
 
 ## Required tools
 
@@ -73,7 +106,9 @@ redraws the datasheet plots from that run (needs matplotlib).
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in `signoff/pending`. |
 | ngspice 45 with the kit's OSDI models | all benches |
 | xschem | netlists of the leaf cells (`make netlists`) |
-| IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | models and symbols |
+| Magic 8.3 | layouts (`make layout`) and their extraction (`make extracted`) |
+| KLayout | the kit's DRC deck, run by signoff; layout plots |
+| IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | models, symbols, device generators and rule decks |
 | Python 3.11 with numpy, scipy, pytest | measurement code and its tests |
 
 ## Files
@@ -81,9 +116,11 @@ redraws the datasheet plots from that run (needs matplotlib).
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: commutator, ota, cmfb, fbnet, bias |
-| `netlist/skamix.spice` | hand-written top level |
+| `netlist/skamix.spice` | hand-written top level, `skamix` around `skamix_core` |
+| `layout/` | layout scripts of the OTA and CMFB, the finger merge of their extracted netlists |
 | `benches/` | ngspice decks, one figure set each, and their shared fixture |
 | `skamix_meas/` | measurement code run after the decks (`python3 -m skamix_meas.post BENCH`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | tests of the measurement code, and planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configuration of the crossing sweep |
+| `doc/` | datasheet, design review, design notes, crossing and mismatch tables, plots |
+| `tests/` | tests of the measurement code and generators, and planted faults |
