@@ -32,13 +32,15 @@ Blocks
        of 0.11 mA into 1440/4 um loads of 0.13 mA, 45 pF Miller capacitors with 900 ohm nulling
        resistors
    * - cmfb
-     - 100 kohm rppd sense with 0.94 pF bypass, NMOS pair (40/1 um) against vcm, current output
-       into the common-mode share (40 %) of the folded-cascode sinks
+     - 100 kohm rppd sense with 0.94 pF bypass, NMOS pair (40/1 um) against vcm on short PMOS
+       diode loads (16/0.5 um), current output into the common-mode share (about 40 %) of the
+       folded-cascode sinks
    * - fbnet
      - R2 of 12 kohm rsil a side, C1 base and the slow-mode cap_cmim bank with its switches
    * - bias
      - NMOS mirror of the 20 uA reference, mode switch that halves the input stage, the sinks
-       and the cmfb, fixed line for the output stage and the cascode bias
+       and the cmfb, fixed line for the output stage and the cascode bias; the sink diode sits
+       under a replica cascode, so the sinks' current tracks over temperature
 
 Ports
 -----

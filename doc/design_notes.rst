@@ -261,3 +261,30 @@ the sinks and the common-mode sinks; in weak inversion their input-referred powe
 as the pair current rises, so about three times the 0.34 mA tails would be needed, which the
 2.5 mW of the 1 MHz mode does not allow (1.76 mW at tt now). The sink widening of the THD fix
 cost 0.09 dB at ss_hot (66.95 to 66.86 dB). No circuit change was made for the stretch row.
+
+Output common mode 69 mV high at the hot crossings
+--------------------------------------------------
+
+The crossing sweep (``make crossings``, schematic, commit bfd5cef) found the start-up bench
+unsettled at ff, 1.08 V, 105 C (both passive corners) and at fs, 1.08 V, 105 C: the output
+common mode sat at 625 to 632 mV and at 669 mV, outside the 30 mV window, although it held
+587 to 620 mV at the four locked corners. Operating points at fs, 1.08 V, 105 C showed two
+causes.
+
+- The error amplifier had no room: its 8/1 um PMOS diode loads needed 0.68 V, so its drains sat
+  at 0.40 V with its sources at 0.37 V. The pair was in triode with 31 and 67 mV across it, and
+  its gain collapsed.
+- The fixed share of the sinks was mirrored from a diode at its own gate voltage (0.28 V hot,
+  0.45 V cold), while the sinks sit at 0.17 to 0.24 V under the cascodes. The fixed share thus
+  changed with temperature, and the common-mode sinks had to take up 12 % more or less of their
+  current between the hot and cold ends, a swing that the weak-inversion error pair turns into
+  up to 30 mV.
+
+Fix: the error amplifier's loads are 16/0.5 um and its mirror 48/0.5 um (same ratio, a quarter of
+the length), which leaves the pair at least 0.18 V at every corner and crossing. The sink diode
+of the bias block has a cascode of the OTA cascodes' current density above it, so it sees the
+sinks' drain voltage, and its width (32.4 um) centres the output common mode on vcm. Scratch
+operating points, then the headroom bench over the locked corners, ss_cold_bcs and four
+crossings put the output common mode within 588 to 612 mV in both modes. The common-mode phase
+margin at ss_cold_bcs fell from 55.3 to 54.1 degrees in the 1 MHz mode, since the common-mode
+sinks now carry a larger share (loop benches, schematic, every crossing).

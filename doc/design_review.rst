@@ -229,6 +229,16 @@ below, and the changes that drawing the OTA and CMFB brought, were checked in th
      - minor
      - None needed: 30 samples at ss_cold and ff_cold stay within the tt spread.
      - ``make mismatch``, ``doc/mismatch.rst``.
+   * - X3
+     - At ff and fs, 1.08 V, 105 C the output common mode sat 25 to 69 mV above vcm and the
+       start-up bench never settled into its 30 mV window: the error pair ran in triode under
+       8/1 um diode loads, and the fixed sink share drifted with temperature.
+     - serious
+     - Short, wide loads (16/0.5 um) for the error amplifier; a replica cascode over the sink
+       diode of the bias block (design notes).
+     - ``startup`` at every crossing (``doc/crossings.rst``); row ``startup_crossing`` (ff_cold
+       at 1.08 V and 105 C) and ``startup`` at every corner in ``signoff run
+       signoff/skamix.toml``.
    * - L1
      - The drawn OTA adds about 6.5 pF of wiring (sa and sb 580 fF, the summing nodes 345 fF,
        the outputs 894 fF), against wire estimates of 20 to 50 fF.

@@ -36,6 +36,7 @@ SUMMARY = [
     ("power_1m", "power, 1 MHz mode, tt", "at most 2.5 mW", "max"),
     ("power_250k", "power, 250 kHz mode, tt", "at most 1.2 mW", "max"),
     ("thd_250k_crossing", "THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives", "at most -60 dBc", "max"),
+    ("startup_crossing", "start-up, ff, 1.08 V, 105 C, bcs passives", "at most 20 us", "max"),
 ]
 
 VIEW = ("the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the "

@@ -4,8 +4,8 @@
 array set size {
     tail   {60   3.4 12}
     pair   {40   1   2}
-    load   {8    1   1}
-    mirror {24   1   3}
+    load   {16   0.5 2}
+    mirror {48   0.5 6}
     diode  {40   2.1 6}
 }
 # sense resistor width, length and series segments
@@ -183,7 +183,8 @@ lassign [extent $cap_cell] cap_half
 
 # floorplan across the rows
 set pair_units {dummy a b b a dummy}
-set load_units {dummy mirror load_a mirror load_b mirror dummy}
+# loads and mirror in one row of 8 um units, each group centred on the axis
+set load_units {dummy mirror load_a mirror load_b mirror mirror load_b mirror load_a mirror dummy}
 set row_l [expr {max($load_l, $mirror_l)}]
 set row_w [expr {max($load_w, $mirror_w)}]
 set pair_inner [expr {([llength $pair_units] - 1) / 2.0 * $pitch + [reach $pair_l 1] + $clear}]
@@ -287,7 +288,7 @@ foreach unit $load_units {
     }
     set left  [column $x $l 1 0]
     set right [column $x $l 1 1]
-    if {$n <= $count / 2} {
+    if {$n < $count / 2.0} {
         lassign [list $left $right -1] drain source side
     } else {
         lassign [list $right $left 1] drain source side
@@ -318,7 +319,7 @@ foreach unit $load_units {
 }
 set load_reach [expr {($count - 3) / 2.0 * $pitch + [reach $row_l 1]}]
 set cmc_x [expr {$pair_x - $load_well - $row_gap / 2.0}]
-hbar m2 [expr {$pair_x - $pitch - 0.9}] [expr {$pair_x - $pitch + 0.3}] $da_high
+hbar m2 [expr {$pair_x - $load_reach}] [expr {$pair_x + $load_reach}] $da_high
 hbar m2 [expr {$pair_x - $load_reach}] [expr {$pair_x + $load_reach}] $db_high
 hbar m2 $cmc_x [expr {$pair_x + $load_reach}] $cmc_low
 hbar m2 [column $diode_x $diode_l $diode_nf 0] $cmc_x $cmc_high

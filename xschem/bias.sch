@@ -15,8 +15,13 @@ folded-cascode sources} 1340 72 0 0 0.25 0.25 {}
 T {sink line copies the tail current
 plus the source current, so the
 sinks track both} 1700 72 0 0 0.25 0.25 {}
-T {sink line diode, 60 percent of the
-sink current} 1700 672 0 0 0.25 0.25 {}
+T {sink line diode for the fixed share
+(about 60 percent) of the sinks; 32.4 um
+centres the output common mode on vcm} 1700 672 0 0 0.25 0.25 {}
+T {cascode over the sink diode, current
+density of the OTA cascodes, so the diode
+sees the sinks' drain voltage and the
+sink current tracks temperature} 1700 472 0 0 0.25 0.25 {}
 T {short diode tracks the cascode,
 vbnc near 0.55 V, fa sits about
 0.2 V above vss} 2420 672 0 0 0.25 0.25 {}
@@ -69,7 +74,7 @@ N 2180 30 2180 50 {lab=vbn}
 N 2180 -30 2180 -50 {lab=vdd}
 N 2180 0 2180 -30 {lab=vdd}
 N 1780 600 1740 600 {lab=vbn}
-N 1820 570 1820 550 {lab=vbn}
+N 1820 570 1820 550 {lab=nskd}
 N 1820 630 1820 650 {lab=vss}
 N 1820 600 1820 630 {lab=vss}
 N 2500 0 2460 0 {lab=vbpt}
@@ -102,6 +107,12 @@ N 720 890 720 870 {lab=pb}
 N 720 950 720 970 {lab=vss}
 N 840 890 840 870 {lab=nx}
 N 840 950 840 970 {lab=vss}
+N 1780 400 1740 400 {lab=vbnc}
+N 1820 370 1820 350 {lab=vbn}
+N 1820 430 1820 450 {lab=nskd}
+N 1820 400 1860 400 {lab=vss}
+N 960 890 960 870 {lab=nskd}
+N 960 950 960 970 {lab=vss}
 C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=mode}
 C {devices/opin.sym} -340 80 0 0 {name=p3 lab=vbpt}
@@ -246,15 +257,15 @@ C {devices/lab_pin.sym} 2180 50 2 0 {name=l33 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2180 -50 2 0 {name=l34 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=nsk
 l=3.4u
-w=30u
+w=32.4u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=7.2p ad=5.7p ps=42.88u pd=32.28u
+as=7.776p ad=6.156p ps=46.08u pd=34.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1740 600 0 0 {name=l35 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=nskd}
 C {devices/lab_pin.sym} 1820 650 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=pnc
 l=4u
@@ -339,3 +350,21 @@ m=1
 value=10f}
 C {devices/lab_pin.sym} 840 870 0 0 {name=l70 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 840 970 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=nskc
+l=0.5u
+w=24u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=6.36p ad=4.56p ps=38.12u pd=25.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1740 400 0 0 {name=l80 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1820 350 2 0 {name=l81 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1820 450 2 0 {name=l82 sig_type=std_logic lab=nskd}
+C {devices/lab_pin.sym} 1860 400 2 0 {name=l83 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 960 920 0 0 {name=CW9
+m=1
+value=10f}
+C {devices/lab_pin.sym} 960 870 0 0 {name=l84 sig_type=std_logic lab=nskd}
+C {devices/lab_pin.sym} 960 970 0 0 {name=l85 sig_type=std_logic lab=vss}

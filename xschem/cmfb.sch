@@ -13,7 +13,10 @@ T {nmos input, 0.6 V leaves no room
 for a pmos pair; wide for gm, so the
 common mode stays within 20 mV} 260 972 0 0 0.25 0.25 {}
 T {diode loads keep the error
-amplifier wideband} 260 672 0 0 0.25 0.25 {}
+amplifier wideband; short and wide,
+so their low source-gate drop leaves
+the pair 0.18 V of drain room at fs,
+1.08 V, 105 C} 260 672 0 0 0.25 0.25 {}
 T {times three into the cmc diode,
 raises the cmc pole} 980 672 0 0 0.25 0.25 {}
 T {cmc diode, 1:2.1 to the common-mode
@@ -136,37 +139,37 @@ C {devices/lab_pin.sym} 700 850 0 0 {name=l17 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 700 950 0 0 {name=l18 sig_type=std_logic lab=t}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=pa
-l=1u
-w=8u
-ng=1
+l=0.5u
+w=16u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l20 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 380 650 2 0 {name=l21 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 600 0 1 {name=pb
-l=1u
-w=8u
-ng=1
+l=0.5u
+w=16u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.72p ad=2.72p ps=16.68u pd=16.68u
+as=5.44p ad=3.04p ps=33.36u pd=16.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 600 2 0 {name=l23 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 700 650 0 0 {name=l24 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=pc
-l=1u
-w=24u
-ng=3
+l=0.5u
+w=48u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=5.76p ad=5.76p ps=33.44u pd=33.44u
+as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l26 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1100 650 2 0 {name=l27 sig_type=std_logic lab=cmc}

@@ -29,8 +29,9 @@ Each cell names the corner of the worst figure over the locked corners tt, ss_ho
 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C) and the project corner ss_cold_bcs
 (ss, 1.08 V, -40 C, bcs passives), the worst crossing of the specification's ranges for THD in the
 250 kHz mode; the offset rows are 30 mismatch samples at tt. Noise is an estimate from `.noise` in
-the two frozen switch states. The last row runs the thd_250k bench at ff with bcs passives,
-1.08 V and 105 C, the other crossing that comes near the THD limit.
+the two frozen switch states. The last two rows run the thd_250k and startup benches at ff with
+bcs passives, 1.08 V and 105 C: a crossing near the THD limit, and one where start-up failed
+before the common-mode fix in the design notes.
 
 <!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19); do not edit by hand -->
 
