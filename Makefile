@@ -85,4 +85,5 @@ mismatch: netlists
 		--out $(SWEEP_DIR)/offset
 	-signoff sim signoff/skamix.toml matching --corner tt --samples 30 -j 4 --out $(SWEEP_DIR)/matching
 	python3 doc/mismatch.py signoff/skamix.toml --offset $(SWEEP_DIR)/offset/spec/values.csv \
-		--matching $(SWEEP_DIR)/matching/spec/values.csv --corners $(call commas,$(MISMATCH_CORNERS))
+		--matching $(SWEEP_DIR)/matching/spec/values.csv --corners $(call commas,$(MISMATCH_CORNERS)) \
+		--view "the OTA and CMFB extracted from their layouts and the other cells from their schematics"

@@ -12,8 +12,9 @@ in-phase 100 mVpp channels mixed by square waves reach 0.8 Vpp.
 
 Every figure in this datasheet was made by ``signoff run signoff/skamix.toml`` with the OTA and
 CMFB extracted from their layouts and the commutators, feedback network and bias block as
-schematics; ``doc/results.rst`` lists each one by corner and names the run. The Verilog-A model
-is not built, so model agreement is not reported.
+schematics; ``doc/results.rst`` lists each one by corner and names the run, and ``make plots``
+(``doc/plots.py``) drew the plots from that run's folders. The Verilog-A model is not built, so
+model agreement is not reported.
 
 Blocks
 ------
@@ -144,8 +145,8 @@ Layout and area
 
 The OTA (above) and the CMFB (``layout_cmfb.png``) are drawn by ``layout/ota.tcl`` and
 ``layout/cmfb.tcl``. The OTA measures 312.8 by 396.8 um
-(0.124 mm2), of which the Miller capacitors take the lower half, and the CMFB 4723 um2 (signoff's
-``area_um2`` figures of ``signoff run signoff/core.toml`` at commit cc8d5c1). The commutators,
+(0.124 mm2), of which the Miller capacitors take the lower half, and the CMFB 5119 um2 (signoff's
+``area_um2`` figures of ``signoff run signoff/core.toml`` at commit 9a4ff15). The commutators,
 the feedback network and the bias block are not drawn; the schematic holds 0.14 mm2 of cap_cmim
 in C1 and its bank.
 

@@ -227,7 +227,8 @@ below, and the changes that drawing the OTA and CMFB brought, were checked in th
    * - X2
      - Offset was shown only at tt; the slow and fast corners move the sink and load gm.
      - minor
-     - None needed: 30 samples at ss_cold and ff_cold stay within the tt spread.
+     - None needed: 3 sigma of 30 samples at ss_cold and ff_cold is 9.9 to 10.6 mV (1 MHz mode)
+       and 24.9 to 26.6 mV (250 kHz mode), against 10.4 and 27.1 mV at tt and a 90 mV limit.
      - ``make mismatch``, ``doc/mismatch.rst``.
    * - X3
      - At ff and fs, 1.08 V, 105 C the output common mode sat 25 to 69 mV above vcm and the

@@ -63,16 +63,17 @@ def matching_table(rows, values):
     return body
 
 
-def page(config, offset_file, matching_file, corners, command, source):
+def page(config, offset_file, matching_file, corners, command, source, view):
+    """view names the netlists that the runs held; signoff's own netlist column says only 'schematic'
+    when some cells have no layout, so it is not read here."""
     rows, _ = read_config(config)
     offsets, spreads = read_values(offset_file), read_values(matching_file)
     offset_body, missed = offset_table(rows, offsets, corners)
-    netlists = " and ".join(sorted({value.netlist for value in offsets + spreads}))
 
     lines = [".. mismatch: written by doc/mismatch.py; do not edit by hand", "",
              "Mismatch", "========", "",
-             "Every figure below is the mean and three sigma of fixed-seed mismatch samples on the "
-             f"{netlists} netlists, one sample a run. CI runs the offset samples at tt only, and the "
+             "Every figure below is the mean and three sigma of fixed-seed mismatch samples with "
+             f"{view}, one sample a run. CI runs the offset samples at tt only, and the "
              "other corners come from the same bench outside CI.", "",
              "The offset is the untrimmed differential output with every input at common mode and the "
              "sequences running. It is held to its limit at the mean less and plus three sigma.", "",
@@ -96,11 +97,12 @@ def main(argv):
     parser.add_argument("--offset", required=True)
     parser.add_argument("--matching", required=True)
     parser.add_argument("--corners", default="tt,ss_cold,ff_cold")
+    parser.add_argument("--view", required=True, help="the netlists that the runs held, in words")
     parser.add_argument("--command", default="make mismatch")
     parser.add_argument("--out", default=str(ROOT / "doc" / "mismatch.rst"))
     options = parser.parse_args(argv[1:])
     return write_page(lambda: page(options.config, options.offset, options.matching, options.corners.split(","),
-                                   options.command, commit()), options.out)
+                                   options.command, commit(), options.view), options.out)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,17 @@
-.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19); do not edit by hand
+.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 9a4ff15, 2026-12-20); do not edit by hand
 
 Results by corner
 =================
 
-Every figure below comes from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19) on the schematic netlists. Noise is an
+Every figure below comes from signoff run signoff/skamix.toml (commit 9a4ff15, 2026-12-20), with the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the commutators, feedback network and bias block from their schematics.
+signoff's own report labels these figures 'on the schematic'; the cells file that the runs
+simulate (for example ``build/signoff/skamix/spec/thd_250k/tt/cells.spice``) holds the
+extracted OTA and CMFB. Noise is an
 estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a
 mode or a switch position, the cell lists them in that order. The offset rows give the mean
-less and plus three sigma of 30 mismatch samples at tt.
+less and plus three sigma of 30 mismatch samples at tt. ss_cold_bcs is the project's corner at
+the worst crossing (ss, 1.08 V, -40 C, bcs passives). The last column holds rows that run at
+a corner with other conditions, named beside the value.
 
 .. list-table::
    :header-rows: 1
@@ -17,201 +22,309 @@ less and plus three sigma of 30 mismatch samples at tt.
      - ss_hot
      - ss_cold
      - ff_cold
+     - ss_cold_bcs
+     - other
    * - dynamic_range
      - dB
-     - 68.63
-     - 66.95
-     - 70.09
-     - 70.7
+     - 68.46
+     - 66.86
+     - 69.91
+     - 70.45
+     - 70.54
+     - -
    * - dynamic_range_stretch
      - dB
-     - 68.63
-     - 66.95
-     - 70.09
-     - 70.7
+     - 68.46
+     - 66.86
+     - 69.91
+     - 70.45
+     - 70.54
+     - -
    * - thd_1m
      - dBc
-     - -75.69
-     - -69.17
-     - -74.12
-     - -75.17
+     - -78.23
+     - -73.9
+     - -77.09
+     - -77.45
+     - -73.52
+     - -
    * - thd_250k
      - dBc
-     - -66.79
-     - -62.57
-     - -64.12
-     - -65.15
+     - -69.74
+     - -68.41
+     - -67.65
+     - -67.45
+     - -63.12
+     - -
    * - thd_1m_stretch
      - dBc
-     - -75.69
-     - -69.17
-     - -74.12
-     - -75.17
+     - -78.23
+     - -73.9
+     - -77.09
+     - -77.45
+     - -73.52
+     - -
    * - thd_250k_stretch
      - dBc
-     - -66.79
-     - -62.57
-     - -64.12
-     - -65.15
+     - -69.74
+     - -68.41
+     - -67.65
+     - -67.45
+     - -63.12
+     - -
    * - phase_step
      - deg
-     - 9.05
-     - 9.047
+     - 9.048
+     - 9.046
      - 9.032
-     - 9.055
+     - 9.056
+     - 9.027
+     - -
    * - summation
      - dB
-     - -0.0001565
-     - -0.002784
-     - 0.00283
-     - 2.054e-05
+     - -0.000294
+     - -0.002725
+     - 0.001861
+     - 0.0006741
+     - 0.003621
+     - -
    * - beam_typical
      - dB
-     - -0.1111
+     - -0.2032
+     - -
+     - -
      - -
      - -
      - -
    * - beam
      - dB
-     - -0.1111
-     - -0.4357
-     - -0.2429
-     - -0.1788
+     - -0.2032
+     - -0.6156
+     - -0.3338
+     - -0.208
+     - -0.5369
+     - -
    * - offset_1m
      - mV
-     - -10.42, 9.698
+     - -9.42, 11.4
+     - -
+     - -
      - -
      - -
      - -
    * - offset_250k
      - mV
-     - -25.28, 22.94
+     - -25.51, 28.6
+     - -
+     - -
      - -
      - -
      - -
    * - pm_dm_1m
      - deg
-     - 67.56
-     - 67
-     - 66.18
-     - 67.79
+     - 68.95
+     - 68.54
+     - 67.66
+     - 68.87
+     - 67.15
+     - -
    * - pm_cm_1m
      - deg
-     - 69.02
-     - 75.55
-     - 71.96
-     - 60.69
+     - 69.22
+     - 76.51
+     - 72.91
+     - 56.54
+     - 54.55
+     - -
    * - pm_dm_250k
      - deg
-     - 67.66
-     - 68.16
-     - 67
-     - 67.02
+     - 68.6
+     - 69.04
+     - 67.78
+     - 67.94
+     - 67.9
+     - -
    * - pm_cm_250k
      - deg
-     - 72.31
-     - 76.88
-     - 75
-     - 65.55
+     - 72.55
+     - 77.95
+     - 75.57
+     - 63.46
+     - 63.22
+     - -
    * - startup
      - us
-     - 1.126, 1.346
-     - 1.257, 1.455
-     - 1.141, 1.397
-     - 1.032, 1.25
+     - 1.463, 1.511
+     - 1.552, 1.612
+     - 1.67, 1.555
+     - 1.396, 1.463
+     - 1.753, 1.548
+     - -
    * - power_1m
      - mW
-     - 1.745
+     - 1.767
+     - -
+     - -
      - -
      - -
      - -
    * - power_250k
      - mW
-     - 1.081
+     - 1.099
+     - -
+     - -
      - -
      - -
      - -
    * - beam_phase
      - deg
-     - 3.276
-     - -12.09
-     - 6.085
-     - 14.01
+     - 3.624
+     - -11.62
+     - 6.352
+     - 14.59
+     - 13.9
+     - -
    * - tail_headroom
      - mV
-     - 401.4, 449
-     - 274, 274, 327.8, 327.8
-     - 221.9, 261.1
-     - 547.1, 588.5
+     - 401.6, 449.9
+     - 274.6, 274.6, 329.4, 329.4
+     - 221.7, 261.4
+     - 546.8, 588.8
+     - 220.9, 260.6
+     - -
    * - gain_1m
      - -
-     - 1.577
-     - 1.595
-     - 1.524
-     - 1.531
+     - 1.576
+     - 1.594
+     - 1.523
+     - 1.532
+     - 1.464
+     - -
    * - gain_250k
      - -
-     - 1.568
-     - 1.579
-     - 1.515
-     - 1.526
+     - 1.565
+     - 1.577
+     - 1.514
+     - 1.524
+     - 1.455
+     - -
    * - cutoff_1m
      - kHz
-     - 1130
-     - 819.1
-     - 1215
-     - 1582
+     - 1093
+     - 789.1
+     - 1174
+     - 1550
+     - 1567
+     - -
    * - cutoff_250k
      - kHz
-     - 256.5
-     - 167.7
-     - 258
-     - 405.9
+     - 247.6
+     - 161.9
+     - 251
+     - 392.4
+     - 369.9
+     - -
    * - cutoff_ratio
      - -
-     - 0.2269
-     - 0.2047
-     - 0.2124
-     - 0.2566
+     - 0.2265
+     - 0.2052
+     - 0.2137
+     - 0.2532
+     - 0.2361
+     - -
    * - q_1m
      - -
-     - 0.7099
-     - 0.7118
-     - 0.7331
-     - 0.7137
+     - 0.6715
+     - 0.671
+     - 0.6913
+     - 0.6842
+     - 0.7285
+     - -
    * - q_250k
      - -
-     - 0.6751
-     - 0.6605
-     - 0.6529
-     - 0.6932
+     - 0.6573
+     - 0.6429
+     - 0.64
+     - 0.6737
+     - 0.6397
+     - -
    * - noise_resistor
      - uV
-     - 68.05
-     - 85.23
-     - 56.45
-     - 50.56
+     - 67.36
+     - 83.93
+     - 55.86
+     - 50.37
+     - 48.59
+     - -
    * - noise_ota
      - uV
-     - 79.63
-     - 94.16
-     - 68.12
-     - 65.21
+     - 82.92
+     - 97.19
+     - 71.06
+     - 68.43
+     - 68.61
+     - -
    * - summing_node
      - mV
      - 321.3
-     - 321.5
-     - 321.4
+     - 321.2
      - 321.8
+     - 322.2
+     - 322.6
+     - -
    * - input_pin_current
      - uA
-     - 2.824
-     - 2.033
-     - 3.015
-     - 4.099
+     - 2.822
+     - 1.997
+     - 3.067
+     - 4.177
+     - 4.053
+     - -
+   * - thd_250k_crossing
+     - dBc
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -63.99 (ff_cold temp=105 vdd=1.08)
+   * - startup_crossing
+     - us
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 1.501 (ff_cold temp=105 vdd=1.08), 1.443 (ff_cold temp=105 vdd=1.08)
    * - output_common_mode
      - mV
-     - 592.4, 608
-     - 598.2, 617.5
-     - 583.2, 592.6
-     - 590.3, 603.2
+     - 592.2, 598.2
+     - 592.9, 599
+     - 588.1, 590.8
+     - 595.8, 600.3
+     - 588.1, 590.8
+     - -
+   * - output_load_line
+     - uA
+     - 22.04
+     - 21.12
+     - 21
+     - 23.23
+     - 21
+     - -
+   * - channel_gain_spread
+     - dB
+     - -0.0007659, 0.01833
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - channel_phase_spread
+     - deg
+     - 8.591e-06, 0.0001246
+     - -
+     - -
+     - -
+     - -
+     - -

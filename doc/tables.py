@@ -87,7 +87,10 @@ def summary(values, units, run):
 def full(values, units, run):
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
              "Results by corner", "=================", "",
-             f"Every figure below comes from {run}, with {VIEW}. Noise is an",
+             f"Every figure below comes from {run}, with {VIEW}.",
+             "signoff's own report labels these figures 'on the schematic'; the cells file that the runs",
+             "simulate (for example ``build/signoff/skamix/spec/thd_250k/tt/cells.spice``) holds the",
+             "extracted OTA and CMFB. Noise is an",
              "estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a",
              "mode or a switch position, the cell lists them in that order. The offset rows give the mean",
              "less and plus three sigma of 30 mismatch samples at tt. ss_cold_bcs is the project's corner at",

@@ -33,27 +33,29 @@ the two frozen switch states. The last two rows run the thd_250k and startup ben
 bcs passives, 1.08 V and 105 C: a crossing near the THD limit, and one where start-up failed
 before the common-mode fix in the design notes.
 
-<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 862a374, 2026-12-19); do not edit by hand -->
+<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 9a4ff15, 2026-12-20); do not edit by hand -->
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| steered beam against ideal, tt | within 0.5 dB | -0.1111 dB | tt |
-| steered beam against ideal | within 1.5 dB | -0.4357 dB | ss_hot |
-| steered beam phase against ideal | within 30 deg | 14.01 deg | ff_cold |
-| phase step for one 5 ns step | 8 to 10 deg | 9.055 deg | ff_cold |
-| eight channels against eight times one | within 0.5 dB | 0.00283 dB | ss_cold |
-| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.95 dB | ss_hot |
-| THD, 1 MHz mode | at most -60 dBc | -69.17 dBc | ss_hot |
-| THD, 250 kHz mode | at most -60 dBc | -62.57 dBc | ss_hot |
-| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -10.4 to 9.7 mV (mean and 3 sigma) | tt, 30 samples |
-| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -25.3 to 22.9 mV (mean and 3 sigma) | tt, 30 samples |
-| differential phase margin, 1 MHz mode | at least 55 deg | 66.18 deg | ss_cold |
-| common-mode phase margin, 1 MHz mode | at least 50 deg | 60.69 deg | ff_cold |
-| differential phase margin, 250 kHz mode | at least 55 deg | 67 deg | ss_cold |
-| common-mode phase margin, 250 kHz mode | at least 50 deg | 65.55 deg | ff_cold |
-| start-up to within 30 mV of vcm | at most 20 us | 1.455 us | ss_hot |
-| power, 1 MHz mode, tt | at most 2.5 mW | 1.745 mW | tt |
-| power, 250 kHz mode, tt | at most 1.2 mW | 1.081 mW | tt |
+| steered beam against ideal, tt | within 0.5 dB | -0.2032 dB | tt |
+| steered beam against ideal | within 1.5 dB | -0.6156 dB | ss_hot |
+| steered beam phase against ideal | within 30 deg | 14.59 deg | ff_cold |
+| phase step for one 5 ns step | 8 to 10 deg | 9.056 deg | ff_cold |
+| eight channels against eight times one | within 0.5 dB | 0.003621 dB | ss_cold_bcs |
+| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.86 dB | ss_hot |
+| THD, 1 MHz mode | at most -60 dBc | -73.52 dBc | ss_cold_bcs |
+| THD, 250 kHz mode | at most -60 dBc | -63.12 dBc | ss_cold_bcs |
+| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -9.42 to 11.4 mV (mean and 3 sigma) | tt, 30 samples |
+| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -25.5 to 28.6 mV (mean and 3 sigma) | tt, 30 samples |
+| differential phase margin, 1 MHz mode | at least 55 deg | 67.15 deg | ss_cold_bcs |
+| common-mode phase margin, 1 MHz mode | at least 50 deg | 54.55 deg | ss_cold_bcs |
+| differential phase margin, 250 kHz mode | at least 55 deg | 67.78 deg | ss_cold |
+| common-mode phase margin, 250 kHz mode | at least 50 deg | 63.22 deg | ss_cold_bcs |
+| start-up to within 30 mV of vcm | at most 20 us | 1.753 us | ss_cold_bcs |
+| power, 1 MHz mode, tt | at most 2.5 mW | 1.767 mW | tt |
+| power, 250 kHz mode, tt | at most 1.2 mW | 1.099 mW | tt |
+| THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives | at most -60 dBc | -63.99 dBc | ff_cold temp=105 vdd=1.08 |
+| start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.501 us | ff_cold temp=105 vdd=1.08 |
 
 <!-- end of results -->
 
@@ -69,16 +71,16 @@ judges them alone: DRC with the kit's KLayout deck, LVS and extraction by Magic,
 on the `core_loop` bench, and a planted layout fault. Layout plots are `doc/layout_ota.png` and
 `doc/layout_cmfb.png`.
 
-Figures of `signoff run signoff/core.toml` at commit cc8d5c1 (SIGNOFF PASS), extracted layouts:
+Figures of `signoff run signoff/core.toml` at commit 9a4ff15 (SIGNOFF PASS), extracted layouts:
 
 | figure | limit | value |
 |---|---|---|
 | DRC, kit's KLayout deck | no violation | none, both cells |
 | LVS | match | match, both cells |
-| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 68.16 deg worst (ss_cold, 250 kHz mode); 68.2 to 69.5 deg over the four corners |
+| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 68.16 deg worst (ss_cold, 250 kHz mode); 68.2 to 69.4 deg over the four corners |
 | OTA area | | 312.8 x 396.8 um, 0.124 mm2 |
-| CMFB area | | 4723 um2 |
-| extracted wiring capacitance | | 6508 fF (OTA), 190 fF (CMFB) |
+| CMFB area | | 5119 um2 |
+| extracted wiring capacitance | | 6508 fF (OTA), 204 fF (CMFB) |
 | planted layout fault (an input-pair unit wired to sumn) | caught | caught by lvs |
 
 ## Use
