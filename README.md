@@ -95,7 +95,7 @@ Run the tests of the measurement code (what `.ci/run` calls before `signoff run`
 
     python3 -m pytest -q
 
-`make signoff` runs every bench at every corner (about 20 minutes on 8 cores), and `make plots`
+`make signoff` runs every bench at every corner (about 12 minutes on 8 cores), and `make plots`
 redraws the datasheet plots from that run (needs matplotlib). Two sweeps stay outside CI:
 `make crossings` runs the shortest bench of each block at ten crossings of process, supply,
 temperature and passives on the schematics and writes `doc/crossings.rst`, and `make mismatch`
