@@ -10,10 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from skamix_meas import MeasurementError  # noqa: E402
-from skamix_meas.runs import read_values  # noqa: E402
+from skamix_meas.runs import read_config, read_values  # noqa: E402
 
-# the locked corners, then the project corner at the worst crossing
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs")
+# the configuration whose corners, in its order (the locked ones first), are the table's columns
+CONFIG = ROOT / "signoff" / "skamix.toml"
 
 # row, label, limit text, and how the worst value is picked: least (min), greatest (max),
 # largest magnitude (abs) or farthest from 9 degrees (abs9)
@@ -84,7 +84,7 @@ def summary(values, units, run):
     return "\n".join(lines)
 
 
-def full(values, units, run):
+def full(values, units, run, corners):
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
              "Results by corner", "=================", "",
              f"Every figure below comes from {run}, with {VIEW}.",
@@ -97,24 +97,25 @@ def full(values, units, run):
              "the worst crossing (ss, 1.08 V, -40 C, bcs passives). The last column holds rows that run at",
              "a corner with other conditions, named beside the value.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
-    lines += [f"     - {corner}" for corner in CORNERS] + ["     - other"]
+    lines += [f"     - {corner}" for corner in corners] + ["     - other"]
     for row in values:
         lines += [f"   * - {row}", f"     - {units.get(row, '') or '-'}"]
-        for corner in CORNERS:
+        for corner in corners:
             numbers = values[row].get(corner, [])
             lines.append("     - " + (", ".join(f"{number:.4g}" for number in numbers) or "-"))
-        others = [f"{number:.4g} ({where})" for where, numbers in values[row].items() if where not in CORNERS
+        others = [f"{number:.4g} ({where})" for where, numbers in values[row].items() if where not in corners
                   for number in numbers]
         lines.append("     - " + (", ".join(others) or "-"))
     return "\n".join(lines) + "\n"
 
 
-def main(argv, root=ROOT):
+def main(argv, root=ROOT, config=CONFIG):
     if len(argv) != 3:
         print("usage: python3 doc/tables.py VALUES_CSV RUN_NAME", file=sys.stderr)
         return 2
     try:
         values, units = read(argv[1])
+        _, corners = read_config(config)
     except MeasurementError as error:
         print(f"doc/tables.py: {error}", file=sys.stderr)
         return 1
@@ -124,7 +125,7 @@ def main(argv, root=ROOT):
     if start < 0 or end < 0:
         print("README.md has no results block", file=sys.stderr)
         return 1
-    (root / "doc" / "results.rst").write_text(full(values, units, argv[2]))
+    (root / "doc" / "results.rst").write_text(full(values, units, argv[2], list(corners)))
     readme.write_text(text[:start] + summary(values, units, argv[2]) + text[end + len("<!-- end of results -->"):])
     return 0
 

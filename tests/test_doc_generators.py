@@ -181,7 +181,7 @@ def test_tables_summary_names_the_corner_of_the_worst():
 
 def test_tables_full_puts_the_project_corner_and_other_conditions_in_their_columns():
     values, units = tables.read(RESULTS)
-    text = tables.full(values, units, "run X")
+    text = tables.full(values, units, "run X", ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs"])
     block = text[text.index("   * - thd_250k\n"):].split("   * - ")[1].splitlines()
     # unit, then tt, ss_hot, ss_cold (not run), ff_cold, ss_cold_bcs and other conditions (none)
     assert [line.strip() for line in block] == ["thd_250k", "- dBc", "- -69.7", "- -64.2", "- -", "- -67.4",
@@ -198,5 +198,6 @@ def test_tables_main_fails_on_a_missing_or_garbled_file(tmp_path):
     for path in (tmp_path / "none.csv", garbled):
         assert tables.main(["tables.py", str(path), "run X"], root=tmp_path) == 1
         assert not (tmp_path / "doc" / "results.rst").exists()
+    assert tables.main(["tables.py", str(RESULTS), "run X"], root=tmp_path, config=tmp_path / "none.toml") == 1
     assert tables.main(["tables.py", str(RESULTS), "run X"], root=tmp_path) == 0
     assert "run X" in readme.read_text() and (tmp_path / "doc" / "results.rst").exists()
