@@ -47,27 +47,50 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fi
 	signoff extract layout/magic.toml $* --to build/extracted/magic --out build/extracted/log/$*
 	python3 layout/merge_fingers.py build/extracted/magic/$*.spice $@
 
+# behavioural model
+.PHONY: model
+model: build/model/skamix.osdi
+
+build/model/skamix.osdi: model/skamix.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+SWEEP_DIR = build/sweeps
+
 # main job: the steered beam at the typical corner
 .PHONY: beam test signoff plots
-beam: netlists
+beam: netlists model
 	signoff sim signoff/skamix.toml beam --corner tt
 
 test:
 	python3 -m pytest -q
 
-signoff: netlists
+signoff: netlists model
 	signoff run signoff/skamix.toml
 
 # datasheet plots from the last signoff run
 plots:
 	python3 doc/plots.py build/signoff/skamix/spec doc
 
+# datasheet tables and plots from the last signoff run, which RUN names,
+# e.g. RUN="signoff run signoff/skamix.toml (commit abc1234, 2026-12-20)"
+.PHONY: datasheet
+datasheet: plots
+	@test -n "$(RUN)" || { echo "RUN is not set" >&2; exit 1; }
+	python3 doc/tables.py build/signoff/skamix/spec/values.csv "$(RUN)"
+	python3 doc/model_table.py build/signoff/skamix/spec "$(RUN)"
+
+# long sweep on the model: the beam pattern over every steering step, both modes, parameters fitted at tt
+.PHONY: sweep
+sweep: netlists model
+	-signoff sim signoff/skamix.toml model --corner tt --out $(SWEEP_DIR)/model
+	python3 doc/beam_pattern.py $(SWEEP_DIR)/model/spec/model/tt --command "make sweep"
+
 # sweeps outside CI: the crossings of the specification's ranges, and mismatch at the locked extremes
 SWEEP_BENCHES = headroom response noise thd_1m thd_250k loop_1m loop_250k startup summation
 CROSSINGS = ff_low_hot_bcs ff_low_hot_wcs ff_high_hot_bcs ff_high_cold_wcs ss_low_hot_bcs ss_cold_bcs \
 	fs_low_hot sf_low_cold tt_low_hot tt_high_cold
 MISMATCH_CORNERS = tt ss_cold ff_cold
-SWEEP_DIR = build/sweeps
 empty :=
 comma := ,
 commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
@@ -75,12 +98,12 @@ commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 # signoff sim exits 1 on a missed row as well as on a failed run, so its status is ignored
 # and the generator records both, then fails the target if anything missed
 .PHONY: crossings mismatch
-crossings: netlists
+crossings: netlists model
 	-signoff sim sweeps/crossings.toml $(SWEEP_BENCHES) --schematic --corner $(call commas,$(CROSSINGS)) -j 4 --out $(SWEEP_DIR)/crossings
 	python3 doc/crossings.py sweeps/crossings.toml $(SWEEP_DIR)/crossings/spec/values.csv \
 		--corners $(call commas,$(CROSSINGS)) --benches $(call commas,$(SWEEP_BENCHES))
 
-mismatch: netlists
+mismatch: netlists model
 	-signoff sim signoff/skamix.toml offset --corner $(call commas,$(MISMATCH_CORNERS)) --samples 30 -j 4 \
 		--out $(SWEEP_DIR)/offset
 	-signoff sim signoff/skamix.toml matching --corner tt --samples 30 -j 4 --out $(SWEEP_DIR)/matching

@@ -288,3 +288,20 @@ operating points, then the headroom bench over the locked corners, ss_cold_bcs a
 crossings put the output common mode within 588 to 612 mV in both modes. The common-mode phase
 margin at ss_cold_bcs fell from 55.3 to 54.1 degrees in the 1 MHz mode, since the common-mode
 sinks now carry a larger share (loop benches, schematic, every crossing).
+
+Model read 0.13 to 0.19 dB high
+-------------------------------
+
+The first model bench (``signoff sim signoff/skamix.toml model``, five corners, OTA and CMFB
+extracted, uncommitted work on top of aed8461) met the 0.3 dB row at every corner, but the
+model's baseband amplitude read 0.13 to 0.19 dB above the transistors' everywhere. The biquad
+was fitted to the measured response up to twice the cutoff. Above the cutoff the OTA's own
+zero and higher poles bend the response away from two poles, and the least-squares fit traded
+passband accuracy for the stopband: at tt the fitted magnitude was 0.13 dB high at the 500 kHz
+baseband and 0.10 dB high at 1 MHz.
+
+Fix: the biquad is fitted over the passband only, up to the measured cutoff, where it matches the
+transistors within 0.03 dB at 500 kHz (tt). The amplitude error then read 0.05 to 0.09 dB at the
+five corners. The remainder was not traced further. The model leaves out the commutators' finite
+edges and the ripple that the summing nodes carry at the sequence rate, both of which act only
+while the sequences switch.

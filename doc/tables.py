@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from skamix_meas import MeasurementError  # noqa: E402
-from skamix_meas.runs import read_config, read_values  # noqa: E402
+from skamix_meas.runs import bench_of, read_config, read_values  # noqa: E402
 
 # the configuration whose corners, in its order (the locked ones first), are the table's columns
 CONFIG = ROOT / "signoff" / "skamix.toml"
@@ -37,10 +37,20 @@ SUMMARY = [
     ("power_250k", "power, 250 kHz mode, tt", "at most 1.2 mW", "max"),
     ("thd_250k_crossing", "THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives", "at most -60 dBc", "max"),
     ("startup_crossing", "start-up, ff, 1.08 V, 105 C, bcs passives", "at most 20 us", "max"),
+    ("model_agreement", "model against transistors, beam amplitude", "at most 0.3 dB", "max"),
+    ("seqgen_bench", "sequence generator bench failures", "0", "max"),
+    ("seqgen_reset", "sequence generator outputs unknown after reset", "0", "max"),
+    ("seqgen_route", "sequence generator route and antenna violations", "0", "max"),
+    ("seqgen_setup", "sequence generator setup slack, slow and fast, 5 % derate", "at least 0 ns", "min"),
+    ("seqgen_hold", "sequence generator hold slack, slow and fast, 5 % derate", "at least 0 ns", "min"),
 ]
 
 VIEW = ("the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the "
         "commutators, feedback network and bias block from their schematics")
+
+# view of each bench's figures in the full table; every other bench simulates the circuit as VIEW says
+VIEWS = {"model": "model and transistors", "seqgen": "RTL, Icarus", "seqgen_flow": "routed, OpenROAD"}
+CIRCUIT_VIEW = "extracted OTA and CMFB"
 
 
 def read(path):
@@ -84,10 +94,10 @@ def summary(values, units, run):
     return "\n".join(lines)
 
 
-def full(values, units, run, corners):
+def full(values, units, run, corners, benches):
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
-             "Results by corner", "=================", "",
-             f"Every figure below comes from {run}, with {VIEW}.",
+             "Results by corner", "-----------------", "",
+             f"Every figure below comes from {run}. The circuit's benches simulate {VIEW}.",
              "signoff's own report labels these figures 'on the schematic'; the cells file that the runs",
              "simulate (for example ``build/signoff/skamix/spec/thd_250k/tt/cells.spice``) holds the",
              "extracted OTA and CMFB. Noise is an",
@@ -95,11 +105,15 @@ def full(values, units, run, corners):
              "mode or a switch position, the cell lists them in that order. The offset rows give the mean",
              "less and plus three sigma of 30 mismatch samples at tt. ss_cold_bcs is the project's corner at",
              "the worst crossing (ss, 1.08 V, -40 C, bcs passives). The last column holds rows that run at",
-             "a corner with other conditions, named beside the value.", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - unit"]
+             "a corner with other conditions, named beside the value. The model rows fit the Verilog-A",
+             "model to block runs of the circuit at each corner and compare the two on the beam stimulus.",
+             "The sequence generator's rows are logic runs, which no analog corner bears, and stand at tt.",
+             "", ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - view", "     - unit"]
     lines += [f"     - {corner}" for corner in corners] + ["     - other"]
     for row in values:
-        lines += [f"   * - {row}", f"     - {units.get(row, '') or '-'}"]
+        if row not in benches:
+            raise MeasurementError(f"row {row} is not in the configuration")
+        lines += [f"   * - {row}", f"     - {VIEWS.get(benches[row], CIRCUIT_VIEW)}", f"     - {units.get(row, '') or '-'}"]
         for corner in corners:
             numbers = values[row].get(corner, [])
             lines.append("     - " + (", ".join(f"{number:.4g}" for number in numbers) or "-"))
@@ -115,7 +129,8 @@ def main(argv, root=ROOT, config=CONFIG):
         return 2
     try:
         values, units = read(argv[1])
-        _, corners = read_config(config)
+        rows, corners = read_config(config)
+        page = full(values, units, argv[2], list(corners), {name: bench_of(row) for name, row in rows.items()})
     except MeasurementError as error:
         print(f"doc/tables.py: {error}", file=sys.stderr)
         return 1
@@ -125,7 +140,7 @@ def main(argv, root=ROOT, config=CONFIG):
     if start < 0 or end < 0:
         print("README.md has no results block", file=sys.stderr)
         return 1
-    (root / "doc" / "results.rst").write_text(full(values, units, argv[2], list(corners)))
+    (root / "doc" / "results.rst").write_text(page)
     readme.write_text(text[:start] + summary(values, units, argv[2]) + text[end + len("<!-- end of results -->"):])
     return 0
 

@@ -3,6 +3,7 @@ what the doc generators need to cite them."""
 
 import csv
 import math
+import re
 import subprocess
 import sys
 import textwrap
@@ -43,6 +44,26 @@ def read_values(path):
     if not values:
         raise MeasurementError(f"{path}: no values")
     return values
+
+
+def read_printed(path, names=()):
+    """{name: value} of every `name = number` line that a bench printed; names must each be there.
+
+    A name printed twice or a value that is not a number fails.
+    """
+    text = read_text(path)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, flags=re.MULTILINE):
+        if name in figures:
+            raise MeasurementError(f"{path}: {name} printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} = {value} is not a number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return figures
 
 
 def read_config(path, root=ROOT, seen=()):

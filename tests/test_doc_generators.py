@@ -181,12 +181,22 @@ def test_tables_summary_names_the_corner_of_the_worst():
 
 def test_tables_full_puts_the_project_corner_and_other_conditions_in_their_columns():
     values, units = tables.read(RESULTS)
-    text = tables.full(values, units, "run X", ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs"])
+    benches = {row: "thd_250k" for row in values}
+    text = tables.full(values, units, "run X", ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs"], benches)
     block = text[text.index("   * - thd_250k\n"):].split("   * - ")[1].splitlines()
-    # unit, then tt, ss_hot, ss_cold (not run), ff_cold, ss_cold_bcs and other conditions (none)
-    assert [line.strip() for line in block] == ["thd_250k", "- dBc", "- -69.7", "- -64.2", "- -", "- -67.4",
-                                                "- -65", "- -"]
+    # view, unit, then tt, ss_hot, ss_cold (not run), ff_cold, ss_cold_bcs and other conditions (none)
+    assert [line.strip() for line in block] == ["thd_250k", "- extracted OTA and CMFB", "- dBc", "- -69.7", "- -64.2",
+                                                "- -", "- -67.4", "- -65", "- -"]
     assert "-63.3 (ff_cold temp=105 vdd=1.08)" in text
+
+
+def test_tables_full_names_the_view_of_model_and_logic_rows():
+    values = {"model_agreement": {"tt": [0.08]}, "seqgen_setup": {"tt": [1.2]}}
+    text = tables.full(values, {}, "run X", ["tt"], {"model_agreement": "model", "seqgen_setup": "seqgen_flow"})
+    assert "   * - model_agreement\n     - model and transistors\n" in text
+    assert "   * - seqgen_setup\n     - routed, OpenROAD\n" in text
+    with pytest.raises(MeasurementError):
+        tables.full(values, {}, "run X", ["tt"], {"model_agreement": "model"})
 
 
 def test_tables_main_fails_on_a_missing_or_garbled_file(tmp_path):
@@ -201,3 +211,34 @@ def test_tables_main_fails_on_a_missing_or_garbled_file(tmp_path):
     assert tables.main(["tables.py", str(RESULTS), "run X"], root=tmp_path, config=tmp_path / "none.toml") == 1
     assert tables.main(["tables.py", str(RESULTS), "run X"], root=tmp_path) == 0
     assert "run X" in readme.read_text() and (tmp_path / "doc" / "results.rst").exists()
+
+
+# model table
+
+model_table = load("model_table")
+
+
+def write_model_log(folder, corner, **changes):
+    figures = {name: index + 1.5 for index, (name, _, _) in enumerate(model_table.FIGURES)}
+    figures.update(changes)
+    path = folder / "model" / corner
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_model_table_lists_each_corner_in_its_column(tmp_path):
+    write_model_log(tmp_path, "tt", amplitude_error_db=0.08)
+    write_model_log(tmp_path, "ss_hot", amplitude_error_db=0.09)
+    text = model_table.page(tmp_path, "run X", ["tt", "ss_hot"])
+    block = text[text.index("   * - amplitude error\n"):].split("   * - ")[1].splitlines()
+    assert [line.strip() for line in block] == ["amplitude error", "- dB", "- 0.08", "- 0.09"]
+    assert "run X" in text
+
+
+def test_model_table_fails_on_a_missing_corner_or_figure(tmp_path):
+    write_model_log(tmp_path, "tt")
+    with pytest.raises(MeasurementError):
+        model_table.page(tmp_path, "run X", ["tt", "ss_hot"])
+    (tmp_path / "model" / "tt" / "command.log").write_text("g_1m = 1.57\n")
+    with pytest.raises(MeasurementError):
+        model_table.page(tmp_path, "run X", ["tt"])

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from skamix_meas import MeasurementError
-from skamix_meas.runs import bench_of, holds, limit_text, list_table, read_config, read_values
+from skamix_meas.runs import bench_of, holds, limit_text, list_table, read_config, read_printed, read_values
 
 CASES = "tests/cases"
 
@@ -83,3 +83,26 @@ def test_list_table():
     lines = list_table("T", ["a", "b"], [["1", "2"]], [1, 1])
     assert lines == [".. list-table:: T", "   :header-rows: 1", "   :widths: 1 1", "",
                      "   * - a", "     - b", "   * - 1", "     - 2", ""]
+
+
+# printed figures
+
+def test_read_printed_reads_every_figure_and_checks_the_named_ones(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("g_1m = 1.57\ntranscript line\ntransistor_cpu_s = 128.2\nmodel_cpu_s = 0.43\n")
+    assert read_printed(log, ("transistor_cpu_s", "model_cpu_s")) == {"g_1m": 1.57, "transistor_cpu_s": 128.2,
+                                                                      "model_cpu_s": 0.43}
+
+
+@pytest.mark.parametrize("text", ["model_cpu_s = 0.43\n", "transistor_cpu_s = fast\nmodel_cpu_s = 0.43\n",
+                                  "transistor_cpu_s = 1\ntransistor_cpu_s = 2\nmodel_cpu_s = 0.43\n"])
+def test_read_printed_fails_on_missing_garbled_or_repeated_figures(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_printed(log, ("transistor_cpu_s", "model_cpu_s"))
+
+
+def test_read_printed_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_printed(tmp_path / "command.log")

@@ -1,0 +1,73 @@
+"""Model fit table from a signoff run: python3 doc/model_table.py SPEC_FOLDER RUN_NAME.
+
+Reads what the model bench printed at each corner (SPEC_FOLDER/model/CORNER/command.log) and writes
+doc/model.rst.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from skamix_meas import MeasurementError  # noqa: E402
+from skamix_meas.runs import read_config, read_printed  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "skamix.toml"
+
+# figure, label, unit
+FIGURES = [
+    ("g_1m", "G, 1 MHz mode", ""),
+    ("f3_1m_khz", "cutoff, 1 MHz mode", "kHz"),
+    ("q_1m", "Q, 1 MHz mode", ""),
+    ("en_1m_nv", "output noise density, 1 MHz mode", "nV/rtHz"),
+    ("a3_1m", "cubic coefficient, 1 MHz mode", "1/V2"),
+    ("g_250k", "G, 250 kHz mode", ""),
+    ("f3_250k_khz", "cutoff, 250 kHz mode", "kHz"),
+    ("q_250k", "Q, 250 kHz mode", ""),
+    ("en_250k_nv", "output noise density, 250 kHz mode", "nV/rtHz"),
+    ("a3_250k", "cubic coefficient, 250 kHz mode", "1/V2"),
+    ("noise_uv", "output noise 1 kHz to 1 MHz, transistors", "uV"),
+    ("model_noise_uv", "output noise 1 kHz to 1 MHz, model", "uV"),
+    ("transistor_mv", "beam baseband amplitude, transistors", "mV"),
+    ("model_mv", "beam baseband amplitude, model", "mV"),
+    ("amplitude_error_db", "amplitude error", "dB"),
+    ("transistor_cpu_s", "CPU time of the 6 us beam run, transistors", "s"),
+    ("model_cpu_s", "CPU time of the 6 us beam run, model", "s"),
+]
+
+
+def page(spec, run, corners):
+    columns = {}
+    for corner in corners:
+        columns[corner] = read_printed(Path(spec) / "model" / corner / "command.log", [name for name, _, _ in FIGURES])
+    lines = [f".. model: written by doc/model_table.py from {run}; do not edit by hand", "",
+             "Model parameters by corner", "--------------------------", "",
+             f"Every figure below was printed by the model bench of {run}. The bench fits G, the natural",
+             "frequency and Q to the response of the circuit over its passband, the output noise density",
+             "to the circuit's integrated noise less what the bench's own 500 ohm sources give through the",
+             "model, and the cubic coefficient to the third harmonic of the THD benches. It then runs the",
+             "model and the circuit on the beam stimulus. The circuit has its OTA and CMFB extracted.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - unit"]
+    lines += [f"     - {corner}" for corner in corners]
+    for name, label, unit in FIGURES:
+        lines += [f"   * - {label}", f"     - {unit or '-'}"]
+        lines += [f"     - {columns[corner][name]:.4g}" for corner in corners]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv, root=ROOT, config=CONFIG):
+    if len(argv) != 3:
+        print("usage: python3 doc/model_table.py SPEC_FOLDER RUN_NAME", file=sys.stderr)
+        return 2
+    try:
+        _, corners = read_config(config)
+        text = page(argv[1], argv[2], list(corners))
+    except MeasurementError as error:
+        print(f"doc/model_table.py: {error}", file=sys.stderr)
+        return 1
+    (root / "doc" / "model.rst").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,254 @@
+"""Model bench: fits the Verilog-A model to block runs at one corner and compares it with the transistors.
+
+Run as `python3 -m skamix_meas.model` from the project root, as signoff's command bench `model`, with
+SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. The block runs are the project's own decks
+(response, noise, thd_1m, thd_250k, beam) with their includes pointed at this corner's netlists.
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+from .ngspice import read_table
+from .noise import integrate
+from .post import baseband
+from .response import biquad, cutoff
+from .spectrum import phasor_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+MODES = {"1m": 1, "250k": 0}
+NOISE_BAND = (1e3, 1e6)
+THD_TONE_HZ = 100e3
+THD_WINDOW = (20e-6, 40e-6)
+BEAM_WINDOW = (2e-6, 6e-6)
+INCLUDES = {"../netlist/skamix.spice": "netlist", "fixture.spice": "fixture", "dut.spice": "dut"}
+
+
+# decks
+
+def localise(text, header, netlist, top, fixture, dut, overrides=None):
+    """A bench deck with its three includes pointed at the given files and the corner's header and cells.
+
+    The title line stays first; the header and the cells follow it. Overrides become .param lines ahead
+    of the control block, after every .param of the deck and its fixture, so that they win.
+    """
+    lines = text.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise MeasurementError("deck: no title line")
+    targets = {"netlist": top, "fixture": fixture, "dut": dut}
+    found, body = set(), []
+    for line in lines[1:]:
+        match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, flags=re.IGNORECASE)
+        if match and match[1] in INCLUDES:
+            role = INCLUDES[match[1]]
+            if role in found:
+                raise MeasurementError(f"deck: {match[1]} is included twice")
+            found.add(role)
+            body.append(f".include {targets[role]}")
+        else:
+            body.append(line)
+    missing = sorted(set(INCLUDES) - {name for name, role in INCLUDES.items() if role in found})
+    if missing:
+        raise MeasurementError(f"deck: no include of {', '.join(missing)}")
+    if overrides:
+        control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
+        body[control:control] = [f".param {name}={value}" for name, value in overrides.items()]
+    head = [lines[0]] + [f".include {path}" for path in (header, netlist) if path]
+    return "\n".join(head + body) + "\n"
+
+
+def run(folder, name, text, outputs, env=None):
+    """Run one deck in folder; returns its CPU seconds. Fails unless ngspice exits 0 and writes every output."""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, **(env or {})}).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*error", log_text, flags=re.IGNORECASE | re.MULTILINE):
+        raise MeasurementError(f"{name}: ngspice failed (exit {status}); see {folder / (name + '.log')}")
+    missing = [output for output in outputs if not (folder / output).exists()]
+    if missing:
+        raise MeasurementError(f"{name}: ngspice wrote no {', '.join(missing)}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+# fits
+
+def butterworth_power(frequency, natural, quality):
+    """|H|^2 of the unity-gain biquad 1 / ((s/wn)^2 + s/(Q wn) + 1)."""
+    x = np.asarray(frequency, dtype=float) / natural
+    return 1 / ((1 - x * x) ** 2 + (x / quality) ** 2)
+
+
+def biquad_cutoff(natural, quality):
+    """-3 dB frequency of the unity-gain biquad."""
+    if natural <= 0 or quality <= 0:
+        raise MeasurementError(f"biquad: natural frequency and Q must be positive, got {natural:g}, {quality:g}")
+    a = 2 - 1 / quality ** 2
+    return natural * math.sqrt((a + math.sqrt(a * a + 4)) / 2)
+
+
+def fit_response(frequency, transfer, channels=8):
+    """(G, fn, Q, f3) of one mode: the biquad fitted over the passband, up to the measured cutoff, G per channel.
+
+    Above the cutoff the OTA's own zero and poles bend the response away from a biquad; a fit that
+    reaches twice the cutoff reads 0.13 dB high at the 500 kHz baseband.
+    """
+    corner = cutoff(frequency, transfer)
+    gain, natural, quality = biquad(frequency, transfer, corner)
+    if gain <= 0:
+        raise MeasurementError(f"response: fitted gain {gain:g} is not positive, the output is inverted")
+    return gain / channels, natural, quality, corner
+
+
+def noise_density(total_rms, sources_rms, natural, quality, band=NOISE_BAND):
+    """Low-frequency output density en whose biquad-shaped share adds to sources_rms to give total_rms."""
+    if not total_rms > sources_rms >= 0:
+        raise MeasurementError(
+            f"noise: the transistors' total ({total_rms:g} V) must exceed the sources' own share ({sources_rms:g} V)")
+    frequency = np.geomspace(band[0], band[1], 2001)
+    shaped = integrate(frequency, np.sqrt(butterworth_power(frequency, natural, quality)), *band)
+    return math.sqrt(total_rms ** 2 - sources_rms ** 2) / shaped
+
+
+def cubic(t, y, tone=THD_TONE_HZ, window=THD_WINDOW):
+    """(a3, hd3_dbc) of y = x - a3 x^3 from the fundamental and the third harmonic of a tone."""
+    (fundamental, _), (third, _) = phasor_fit(t, y, [tone, 3 * tone], *window)
+    if fundamental <= 0:
+        raise MeasurementError("cubic: no fundamental in the window")
+    return 4 * third / fundamental ** 3, 20 * math.log10(third / fundamental)
+
+
+def model_card(parameters, name="skamix_fit"):
+    """The .model line of the fitted parameters, per mode, in the model's own names."""
+    fields = []
+    for mode, suffix in MODES.items():
+        values = parameters[mode]
+        fields += [f"G{suffix}={values['g']:.6g}", f"fn{suffix}={values['fn']:.6g}", f"Q{suffix}={values['q']:.6g}",
+                   f"en{suffix}={values['en']:.6g}", f"a3{suffix}={values['a3']:.6g}"]
+    return f".model {name} skamix_va " + " ".join(fields) + "\n"
+
+
+def amplitude_error_db(model, transistors):
+    """|20 log10(model / transistors)| of two baseband amplitudes."""
+    if not (model > 0 and transistors > 0):
+        raise MeasurementError(f"amplitudes must be positive, got model {model:g} and transistors {transistors:g}")
+    return abs(20 * math.log10(model / transistors))
+
+
+# bench
+
+class Bench:
+    def __init__(self, folder, header, netlist, root=ROOT):
+        self.folder, self.header, self.netlist, self.root = Path(folder), header, netlist, Path(root)
+        self.cpu = {}
+
+    def deck(self, name, model=False, overrides=None):
+        text = (self.root / "benches" / f"{name}.sp").read_text()
+        if model:
+            return localise(text, self.header, self.folder / "model_params.spice", self.root / "netlist/skamix_model.spice",
+                            self.root / "benches/fixture.spice", self.root / "benches/dut_model.spice", overrides)
+        return localise(text, self.header, self.netlist, self.root / "netlist/skamix.spice",
+                        self.root / "benches/fixture.spice", self.root / "benches/dut.spice", overrides)
+
+    def simulate(self, name, text, outputs):
+        self.cpu[name] = run(self.folder, name, text, outputs)
+
+    def noise_rms(self, prefix):
+        totals = [integrate(*self.noise_table(f"{prefix}_{state}.txt"), *NOISE_BAND) for state in (0, 1)]
+        return math.sqrt((totals[0] ** 2 + totals[1] ** 2) / 2)
+
+    def noise_table(self, name):
+        table = read_table(self.folder / name)
+        return table["frequency"], table["onoise_spectrum"]
+
+    def fit(self):
+        self.simulate("response", self.deck("response"), ["response_1.txt", "response_0.txt"])
+        parameters = {}
+        for mode, level in MODES.items():
+            table = read_table(self.folder / f"response_{level}.txt")
+            g, fn, q, f3 = fit_response(table["frequency"], table["h"])
+            parameters[mode] = {"g": g, "fn": fn, "q": q, "f3": f3, "en": 0.0, "a3": 0.0}
+
+        for mode, level in MODES.items():
+            self.simulate(f"thd_{mode}", self.deck(f"thd_{mode}"), ["thd.txt"])
+            table = read_table(self.folder / "thd.txt")
+            a3, hd3 = cubic(table["time"], table["v(outp)"] - table["v(outn)"])
+            parameters[mode].update(a3=a3, hd3=hd3)
+            (self.folder / "thd.txt").rename(self.folder / f"thd_{mode}.txt")
+
+        # the model's inputs carry the 500 ohm sources' own noise, so en takes only the rest
+        self.write_card(parameters)
+        for mode, level in MODES.items():
+            outputs = [f"noise_{state}.txt" for state in (0, 1)] + [f"noise_parts_{state}.txt" for state in (0, 1)]
+            self.simulate(f"noise_{mode}", self.deck("noise", overrides={"fast": level}), outputs)
+            for state in (0, 1):
+                (self.folder / f"noise_{state}.txt").rename(self.folder / f"noise_{mode}_{state}.txt")
+            self.simulate(f"model_sources_{mode}", self.deck("noise", model=True, overrides={"fast": level}), outputs)
+            for state in (0, 1):
+                (self.folder / f"noise_{state}.txt").rename(self.folder / f"model_sources_{mode}_{state}.txt")
+            total, sources = self.noise_rms(f"noise_{mode}"), self.noise_rms(f"model_sources_{mode}")
+            values = parameters[mode]
+            values.update(noise=total, en=noise_density(total, sources, values["fn"], values["q"]))
+        self.write_card(parameters)
+        return parameters
+
+    def write_card(self, parameters):
+        (self.folder / "model_params.spice").write_text(
+            "* skamix_fit: model parameters fitted at this corner by skamix_meas.model\n" + model_card(parameters))
+
+    def compare(self, parameters):
+        self.simulate("noise_model", self.deck("noise", model=True), ["noise_0.txt", "noise_1.txt"])
+        for state in (0, 1):
+            (self.folder / f"noise_{state}.txt").rename(self.folder / f"noise_model_{state}.txt")
+        self.simulate("beam", self.deck("beam"), ["beam.txt"])
+        (self.folder / "beam.txt").rename(self.folder / "beam_transistors.txt")
+        self.simulate("beam_model", self.deck("beam", model=True), ["beam.txt"])
+        (self.folder / "beam.txt").rename(self.folder / "beam_model.txt")
+        transistors, _ = baseband(self.folder / "beam_transistors.txt", *BEAM_WINDOW)
+        model, _ = baseband(self.folder / "beam_model.txt", *BEAM_WINDOW)
+        figures = {"amplitude_error_db": amplitude_error_db(model, transistors),
+                   "transistor_mv": transistors * 1e3, "model_mv": model * 1e3}
+        for mode, values in parameters.items():
+            figures.update({f"g_{mode}": values["g"], f"f3_{mode}_khz": biquad_cutoff(values["fn"], values["q"]) / 1e3,
+                            f"q_{mode}": values["q"], f"en_{mode}_nv": values["en"] * 1e9, f"a3_{mode}": values["a3"],
+                            f"hd3_{mode}_dbc": values["hd3"]})
+        figures["noise_uv"] = parameters["1m"]["noise"] * 1e6
+        figures["model_noise_uv"] = self.noise_rms("noise_model") * 1e6
+        figures["transistor_cpu_s"] = self.cpu["beam"]
+        figures["model_cpu_s"] = self.cpu["beam_model"]
+        return figures
+
+
+def main(argv):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing or len(argv) != 1:
+        print(f"usage: {' '.join(names)} set, then python3 -m skamix_meas.model; missing {', '.join(missing)}",
+              file=sys.stderr)
+        return 2
+    bench = Bench(*(os.environ[name] for name in names))
+    try:
+        figures = bench.compare(bench.fit())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
