@@ -10,11 +10,34 @@ biquad whose second pole is the OTA's own unity-gain frequency. The output is th
 sequence-weighted sum of the inputs, with a gain of R2/R1 (about pi/2) a channel, so eight
 in-phase 100 mVpp channels mixed by square waves reach 0.8 Vpp.
 
-Every figure in this datasheet was made by ``signoff run signoff/skamix.toml`` with the OTA and
-CMFB extracted from their layouts and the commutators, feedback network and bias block as
-schematics; ``doc/results.rst`` lists each one by corner and names the run, and ``make plots``
-(``doc/plots.py``) drew the plots from that run's folders. The Verilog-A model is not built, so
-model agreement is not reported.
+Every figure in this datasheet names the run that made it and its view. The circuit's figures
+come from ``signoff run signoff/skamix.toml`` with the OTA and CMFB extracted from their layouts
+and the commutators, feedback network and bias block as schematics. The model's figures come from
+the same run's ``model`` bench, which fits the Verilog-A model to the circuit at each corner, and
+from ``make sweep``. The sequence generator's figures are logic runs of its RTL and of its routed
+layout. Generated tables and plots name their generator, and ``make datasheet`` remakes them from
+the last run.
+
+Block diagram
+-------------
+
+::
+
+      inp[k], inn[k] (500 ohm a side)
+              |
+              v
+      +----------------+  sump, sumn   +----------------+  outp, outn
+      | commutator x8  |-------------->|      ota       |-------------> ADC (2 pF a side)
+      | R1, TG pairs   |  C1 across    | folded cascode |       |
+      +----------------+               | and class A    |       |
+              ^                        +----------------+       |
+              | seq[k]                   ^            ^ cmc     |
+      +----------------+      bias lines |       +----+-----+   |
+      | seqgen         |     +------+    |       |   cmfb   |<--+ (vcm)
+      | seq_i, seq_q   |     | bias |----+       +----------+   |
+      +----------------+     +------+                           |
+                            ibias, mode                         |
+              sump, sumn <------------ fbnet: R2, C1 bank <-----+ (mode)
 
 Blocks
 ------
@@ -97,20 +120,29 @@ analysis, so the bench takes the mean of ``.noise`` in the two frozen switch sta
 Results
 -------
 
-The main figures, their limits and the corner of the worst value are in the results table of
-``README.md``; ``doc/results.rst`` has every figure at every corner. Both are written by
-``doc/tables.py`` from the run's ``values.csv``.
+The table below lists every row of ``signoff/skamix.toml`` at every corner, with the view of
+each figure. The summary of the main rows, with the corner of the worst value, is at the top of
+``README.md``. Both are written by ``doc/tables.py`` from the run's ``values.csv``. Rows marked
+``stretch`` in the configuration gate nothing. The stretch rows that are missed are listed in
+``signoff/pending`` with their figures.
 
-Frequency response
-------------------
+.. include:: results.rst
+
+Frequency response, cutoff and Q
+--------------------------------
 
 .. image:: response.png
 
 Channel gain of all eight channels driven in phase with the sequences frozen at +1 (response
-bench), both modes, the four locked corners. The cutoff follows the rsil corner and its temperature
-coefficient, because the feedback pole is R2 C1, and the 1 MHz mode's Q follows the input pair's
-gm, which is not degenerated. The cutoff ratio between the modes and the fitted Q are printed
-as figures with no limit.
+bench), both modes, the four locked corners (``doc/plots.py``). The cutoff follows the rsil corner
+and its temperature coefficient, because the feedback pole is R2 C1, and the 1 MHz mode's Q
+follows the input pair's gm, which is not degenerated. Rows ``cutoff_1m``, ``cutoff_250k``,
+``q_1m``, ``q_250k`` and ``cutoff_ratio`` of the results table give the spread by corner:
+in ``signoff run signoff/skamix.toml`` at commit 12a2bdf the 1 MHz mode's cutoff runs from
+789 kHz (ss_hot) to 1567 kHz (ss_cold_bcs) and the 250 kHz mode's from 162 kHz (ss_hot) to
+392 kHz (ff_cold), with the ratio between the modes at 0.21 to 0.25. Q lies between 0.67 and
+0.73 in the 1 MHz mode and between 0.64 and 0.67 in the 250 kHz mode. Only the process part of
+this spread could be trimmed at test.
 
 Noise
 -----
@@ -138,6 +170,171 @@ both modes (row ``tail_headroom``, at least 100 mV), the summing-node voltage
 (``input_pin_current``) and the output common mode in both modes (``output_common_mode``).
 ``doc/results.rst`` lists them by corner.
 
+Channel matching
+----------------
+
+Gain and phase spread across the eight channels set the sidelobes of the beam. ``make
+mismatch`` ran the matching bench with 30 fixed-seed mismatch samples at tt (OTA and CMFB
+extracted, the other cells schematic) at commit 9a4ff15, whose circuit is the one described here:
+the largest less the smallest channel gain is 0.01 dB and the phase spread 1e-4 degrees at mean
+plus three sigma (``doc/mismatch.rst``). The channels share one OTA and one pair of summing
+nodes, so only the rsil resistors R1 and the switches of each commutator differ. The same
+page gives the untrimmed output offset at tt, ss_cold and ff_cold (3 sigma at most 10.6 mV in
+the 1 MHz mode and 27.1 mV in the 250 kHz mode, against 90 mV).
+
+Behavioural model
+-----------------
+
+``model/skamix.va`` is a Verilog-A model of the whole beamformer with the ports of the top level
+(``netlist/skamix_model.spice``). OpenVAF compiles it (``make model``), and it uses only
+continuous-time constructs. Each sequence pin sets the weight of its channel through a smooth
+comparator, w = tanh((v_seq - vdd/2)/vsw) with vsw = 20 mV, and the weighted sum
+x = sum of w_k (inp_k - inn_k) drives the biquad of the plan,
+
+    y/x = G / (s^2/(wu p) + s NG/wu + 1),  NG = 1 + 8G,  wu = Q NG wn,  p = wn/(Q NG)
+
+which the model solves as y + u'/wu = G x with u = NG y + y'/p. White noise of density en enters
+with x, so the output density at low frequency is en, and the output is y - a3 y^3 about vcm. The
+mode pin selects one of two parameter sets (G, fn, Q, en, a3) through the same smooth function.
+
+The ``model`` bench fits the parameters at each corner to block runs of the circuit through the
+project's own decks: G, fn and Q from the response bench's ``.ac`` over the passband, en from the
+noise bench in both modes (less what the bench's 500 ohm sources give through the model), and a3
+from the third harmonic of the THD benches. It then runs the beam bench's stimulus on the
+circuit and on the model and prints ``amplitude_error_db``, the magnitude of 20 log10 of the
+ratio of the two 500 kHz baseband amplitudes (row ``model_agreement``, at most 0.3 dB). The
+fitted Q has a window of its own in both modes (rows ``model_q_1m`` and ``model_q_250k``), so a
+circuit fault that moves the filter moves a figure of the model: the planted fault
+``fbnet_bank_phase`` drives the slow-mode bank from the wrong phase of mode. The model's fitted
+Q of the 1 MHz mode then read 1.24 at tt against a window of 0.6 to 0.85 (``signoff sim`` of the
+model bench on a patched copy, uncommitted work on top of aed8461), while the amplitude
+agreement still held at 0.13 dB, because the model follows the circuit. ``signoff run`` at
+commit 12a2bdf planted the fault in a copy of the project and found it caught.
+
+.. include:: model.rst
+
+In the run of this table the model's baseband amplitude read 0.05 to 0.09 dB above the circuit's at
+the five corners (worst at ss_hot), against 0.3 dB. The model's integrated output noise in the noise
+bench was within 0.02 % of the circuit's at every corner. The transistor beam run took 108 to 124 s
+of CPU time at the five corners, the model's 0.37 to 0.65 s.
+
+Beam pattern
+------------
+
+.. image:: beam_pattern.png
+
+``make sweep`` fits the model at tt through the model bench and sweeps the steering delay over
+every 5 ns step of the 40-step period of the 5 MHz sequences, in both modes
+(``doc/beam_pattern.py``). A plane-wave echo at 5.5 MHz reaches channel k 4k steps late, and
+channel k's sequence is delayed by k times the steering step. Each point is the 500 kHz baseband
+amplitude against the largest of its mode. The recorded result is ``doc/beam_pattern.txt``.
+At commit 12a2bdf the main lobe peaks at step 4 (20 ns a channel, the echo's own lag) and falls
+by 0.11 dB at step 5, since the ideal peak lies between them at 4.4 steps. The highest
+sidelobes read -13.0 dB at step 12 and -12.8 dB at step 37, and every point of both modes lies
+within 0.01 dB of the ideal eight-element array factor. In the 250 kHz mode the 500 kHz
+baseband sits above the passband, so its amplitudes are about 11 dB lower and its pattern is the
+same. The 80 model runs of 16 us took 100 s of CPU time with their fits, where the transistors
+took 139 s for one 6 us run of the beam bench at tt and the model 0.62 s for the same run (model
+bench of the sweep), so the sweep on transistors would have taken about 8 hours of CPU time.
+
+Sequence generator
+------------------
+
+``rtl/seqgen.sv`` makes the mixing sequences of the eight channels on the 200 MHz grid, in
+phase (seq_i, to the commutators' seq pins) and in quadrature (seq_q, a quarter period ahead,
+for I/Q channels, which are not built). A phase counter runs over 2N steps of 5 ns for an even
+half period N, so the sequences run at 100/N MHz (5 MHz after reset). Channel k with delay d is
+high in the cycle after each one in which (phase - d) mod 2N < N, and its Q output is the same
+with N/2 steps of lead. All outputs are registered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - clk
+     - in
+     - 1
+     - 200 MHz clock, one delay step a cycle
+   * - rst_n
+     - in
+     - 1
+     - synchronous reset, active low
+   * - wr_en
+     - in
+     - 1
+     - write strobe, sampled on the rising edge of clk
+   * - wr_addr
+     - in
+     - 4
+     - register address
+   * - wr_data
+     - in
+     - 8
+     - register data
+   * - seq_i
+     - out
+     - 8
+     - in-phase sequences, bit k to channel k, 1 is weight +1
+   * - seq_q
+     - out
+     - 8
+     - quadrature sequences, N/2 steps ahead of seq_i
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - reset
+     - write
+   * - 0 to 7
+     - delay of channel k, in 5 ns steps
+     - 0
+     - Taken if the data is below 2N for both the N in force and a written N not yet taken up.
+       Each output of the channel takes it up at its own next edge.
+   * - 8
+     - half period N
+     - 20
+     - Bit 0 is cleared. Ignored if the result is 0, or if any delay, written or in use, is 2N or
+       more. The phase counter takes it up when it wraps.
+   * - 9 to 15
+     - none
+     -
+     - ignored
+
+A new delay never leaves a runt. Each output changes level only at its own rise or fall point,
+and only after it has held its level for at least the N in force. It takes up its channel's new
+delay at such an edge, so the half period that starts there is stretched by (d_new - d_old)
+mod 2N steps and the next edge falls on the new schedule. A change of N is taken up by the phase
+counter at its wrap, and every output then lands on the new schedule under the same hold. A
+delay change from 19 to 0 at N = 20 thus gives a low half period of 41 steps, where a direct
+switch would give one of a single step.
+
+The testbench (``benches/seqgen_tb.sv``, run by ``benches/seqgen.sh`` in Icarus) compares every
+output bit in every cycle with a reference model of the sequences written from the rules above,
+checks every half period against the N in force when it ends, and checks the quadrature of
+settled channels. It drives about 6,000 cycles of directed cases (the runt cases of the design
+review among them, writes one cycle before an edge, out-of-range delays, odd and zero N) and
+150,000 cycles of fixed-seed random delay and N writes, and resets the design twice, once in the
+middle of the run. Any output bit that is unknown in a cycle from the first reset on counts in
+``unknown_outputs``. In ``signoff run`` at commit 12a2bdf it reported no failures and no unknown
+outputs. The planted fault ``seqgen_delay_at_once``, which takes a new delay up as soon as it is
+written, gave 902,769 failures in a scratch run (the design notes).
+
+``flow/seqgen.sh`` takes the RTL through the stock OpenROAD flow of the kit's ``ihp-sg13g2``
+platform at 200 MHz, repaired and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners with a 5 % derate on every delay. The write port's inputs arrive 30 % of the period
+after the clock and the sequences must leave 20 % of the period before the next one, into
+10 fF. In the same run the routed block held 4,459 logic cells after synthesis (64,034 um2
+after repair, 48 % of a 367 by 367 um core), with no route or antenna violation. Setup slack
+was 0.367 ns at the slow corner (2.19 ns at the fast one) and hold slack 0.081 ns at the fast
+corner (0.114 ns at the slow one). The flow took about 9 minutes on three cores inside CI. It
+reads one parasitics file extracted at nominal RC for both corners, so the derate is the only
+margin for wiring spread.
+
 Layout and area
 ---------------
 
@@ -146,7 +343,7 @@ Layout and area
 The OTA (above) and the CMFB (``layout_cmfb.png``) are drawn by ``layout/ota.tcl`` and
 ``layout/cmfb.tcl``. The OTA measures 312.8 by 396.8 um
 (0.124 mm2), of which the Miller capacitors take the lower half, and the CMFB 5119 um2 (signoff's
-``area_um2`` figures of ``signoff run signoff/core.toml`` at commit 9a4ff15). The commutators,
+``area_um2`` figures of ``signoff run signoff/core.toml`` at commit 12a2bdf). The commutators,
 the feedback network and the bias block are not drawn; the schematic holds 0.14 mm2 of cap_cmim
 in C1 and its bank.
 
@@ -158,3 +355,13 @@ The filter cutoff moves with the rsil corner and temperature (about 0.8 to 1.6 M
 rows of dynamic range (69 dB) and of THD in the 250 kHz mode (-70 dBc) are missed and listed in
 ``signoff/pending`` with their figures. The commutators, the feedback network and the bias block
 are not drawn, so their wiring is an estimate.
+
+The model is fitted over the passband of each mode. It leaves out the commutators' finite edges
+and the summing-node ripple, and its noise acts in ``.noise`` only, because ngspice's devices
+are silent in transient. In the 250 kHz mode the 500 kHz baseband of the beam stimulus lies
+above the passband, where the fitted biquad reads 0.25 dB above the circuit (response at tt), so
+the model's absolute amplitude there is less certain than its pattern.
+
+The sequence generator ignores a write that would leave a delay at 2N or more, without a flag,
+so the controller must order its writes (delays down before N down). The I/Q channels that would
+use seq_q are not built.

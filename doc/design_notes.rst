@@ -305,3 +305,33 @@ transistors within 0.03 dB at 500 kHz (tt). The amplitude error then read 0.05 t
 five corners. The remainder was not traced further. The model leaves out the commutators' finite
 edges and the ripple that the summing nodes carry at the sequence rate, both of which act only
 while the sequences switch.
+
+Sequence generator too slow to route in CI
+------------------------------------------
+
+The first RTL found each output's rise and fall points with three adders and a comparison
+against the phase, sixteen times over. Synthesis gave 5,433 cells (63,800 um2), and detailed
+routing in the stock flow took 12.5 minutes on three cores (``bash flow/seqgen.sh``), too long
+beside the analog benches in CI. The points are now found from one difference, the phase less
+the delay, which lies within plus or minus 2N, so each point is one of two differences compared
+against constants that all outputs share. Synthesis then gave 4,459 cells (55,300 um2). The
+cycle behaviour is unchanged: the testbench passes, and with the planted delay fault it counts
+the same 902,769 failures as before.
+
+Sequence generator missed setup by 0.75 ns
+------------------------------------------
+
+The first complete flow run missed setup at the slow corner by 0.75 ns, on a path of about 45
+cells from the half-period register to an active delay. The platform lets repair only size a
+cell in place, so the buffers that repair inserted stayed at the smallest drive and the path
+gained a chain of eight of them (about 0.84 ns). The design's configuration overrides that
+setting (``MATCH_CELL_FOOTPRINT = 0``), and setup then met with about 0.37 ns to spare.
+
+Detailed routing of the sequence generator did not converge
+-----------------------------------------------------------
+
+With the global router's layer adjustment at 0.3 on every layer, Metal2 shorts at cell pins
+stayed near 800 after three passes of the detailed router, at four to five minutes a pass. The
+global router now keeps more of Metal2 for pin access (adjustments of 0.6 on Metal2, 0.4 on
+Metal3 and 0.3 above) and placement leaves one free site on each side of every cell. The route
+is clean after four passes.

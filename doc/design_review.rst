@@ -38,7 +38,8 @@ Plan review
      - A delay update of the sequence generator can leave a one-step runt pulse.
      - serious
      - Each channel takes a new delay at its own next edge and stretches that half period.
-     - Not built yet; the sequence generator stands in ``signoff/pending``.
+     - ``seqgen`` bench (row ``seqgen_bench``), which asserts the shortest half period across
+       delay and N changes; fault ``seqgen_delay_at_once``.
    * - R4
      - OTA noise budgeted with a flat noise gain; the zero at 1.41 MHz raises it 14 %.
      - minor
@@ -64,12 +65,13 @@ Plan review
      - A fixed pi/2 gain in the model uses most of the 0.3 dB allowance.
      - minor
      - The model takes its gain from block runs at the same corner.
-     - Not built yet; ``model_agreement`` stands in ``signoff/pending``.
+     - ``model`` bench, row ``model_agreement`` at every corner.
    * - R9
      - The printed Q formula of the reference paper gives Q of about 320.
      - minor
      - The plan's transfer function is the reference for the model and the benches.
-     - ``response`` bench; ``model_agreement`` once the model exists.
+     - ``response`` bench; ``model`` bench (rows ``model_agreement``, ``model_q_1m``,
+       ``model_q_250k``).
    * - R10
      - The summing node sits at 0.322 V, so each R2 carries 23 uA and each input pin sinks
        2.9 uA.
@@ -261,3 +263,82 @@ below, and the changes that drawing the OTA and CMFB brought, were checked in th
      - minor
      - Planted as a fault on the layout script.
      - ``[[fault]]`` of ``signoff/core.toml``, caught by lvs.
+
+Model and sequence generator
+----------------------------
+
+The model, its bench and the sequence generator were read against the plan in the same way,
+with the failing case of each worked through a run or by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A biquad fitted to the response up to twice the cutoff read 0.13 dB high at the 500 kHz
+       baseband (tt), most of the model's 0.13 to 0.19 dB error at the five corners.
+     - minor
+     - The biquad is fitted over the passband, up to the measured cutoff (design notes).
+     - Row ``model_agreement`` at every corner.
+   * - M2
+     - The model's inputs see the bench's 500 ohm sources, whose noise reaches its output as
+       it reaches the circuit's. A density fitted to the circuit's whole noise counts that
+       share twice.
+     - minor
+     - The density is fitted to the circuit's noise less a model run of the sources alone.
+     - ``model`` bench, ``model_noise_uv`` against ``noise_uv`` (row ``model_noise``).
+   * - M3
+     - A circuit fault that moves the filter leaves the amplitude agreement intact, because the
+       model is fitted to the faulty circuit (0.13 dB with the slow-mode bank on the wrong
+       phase of mode, tt).
+     - minor
+     - Rows on the fitted Q of both modes, a Butterworth loop within about 20 %.
+     - Rows ``model_q_1m`` and ``model_q_250k``; fault ``fbnet_bank_phase``.
+   * - M4
+     - OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong.
+     - minor
+     - The model uses smooth comparators and ddt states only.
+     - ``tests/test_model_va.py`` (gain, natural frequency, Q, sign, mode, noise density and
+       compression of the compiled model).
+   * - S1
+     - A delay of 2N or more never meets the phase counter, so its output would stop. Lowering
+       N can make a delay in use too large.
+     - serious
+     - A write that would leave any delay, written or in use, at 2N or more is ignored.
+     - ``seqgen`` bench, out-of-range delay and N cases.
+   * - S2
+     - A change of N in the middle of a half period can bring the next point of the new
+       schedule nearer than N.
+     - serious
+     - Every output holds its level for at least the N in force before it may change.
+     - ``seqgen`` bench, its check of every half period across N changes up and down.
+   * - S3
+     - A take-up on the write instead of at the output's own edge moves edges of a running
+       sequence, which a check of the shortest half period alone cannot see.
+     - minor
+     - The bench compares every output bit in every cycle with a reference model.
+     - Fault ``seqgen_delay_at_once``, caught by ``seqgen_bench``.
+   * - S4
+     - The first RTL synthesised to 5,433 cells, and its detailed route took 12.5 minutes on
+       three cores, too long for CI beside the analog benches.
+     - minor
+     - Each output's points found from one difference against shared constants: 4,459 cells,
+       the same cycle behaviour (design notes).
+     - ``seqgen`` bench (and its fault count, unchanged); ``seqgen_flow`` run time.
+   * - S5
+     - The platform's in-place sizing left chains of the smallest buffers on the longest path,
+       and setup missed by 0.75 ns at the slow corner.
+     - serious
+     - Repair may change a cell's footprint (design notes).
+     - Row ``seqgen_setup`` (slow and fast corners, 5 % derate).
+   * - S6
+     - Detailed routing kept about 800 Metal2 shorts at cell pins after three passes.
+     - serious
+     - More of Metal2 held back for pin access, and one free site beside every cell.
+     - Row ``seqgen_route`` (route DRC and antenna violations).
+

@@ -1,9 +1,9 @@
-.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 9a4ff15, 2026-12-20); do not edit by hand
+.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 12a2bdf, 2026-12-20); do not edit by hand
 
 Results by corner
-=================
+-----------------
 
-Every figure below comes from signoff run signoff/skamix.toml (commit 9a4ff15, 2026-12-20), with the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the commutators, feedback network and bias block from their schematics.
+Every figure below comes from signoff run signoff/skamix.toml (commit 12a2bdf, 2026-12-20). The circuit's benches simulate the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the commutators, feedback network and bias block from their schematics.
 signoff's own report labels these figures 'on the schematic'; the cells file that the runs
 simulate (for example ``build/signoff/skamix/spec/thd_250k/tt/cells.spice``) holds the
 extracted OTA and CMFB. Noise is an
@@ -11,12 +11,15 @@ estimate from ``.noise`` in the two frozen switch states. Where a bench prints o
 mode or a switch position, the cell lists them in that order. The offset rows give the mean
 less and plus three sigma of 30 mismatch samples at tt. ss_cold_bcs is the project's corner at
 the worst crossing (ss, 1.08 V, -40 C, bcs passives). The last column holds rows that run at
-a corner with other conditions, named beside the value.
+a corner with other conditions, named beside the value. The model rows fit the Verilog-A
+model to block runs of the circuit at each corner and compare the two on the beam stimulus.
+The sequence generator's rows are logic runs, which no analog corner bears, and stand at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - row
+     - view
      - unit
      - tt
      - ss_hot
@@ -25,6 +28,7 @@ a corner with other conditions, named beside the value.
      - ss_cold_bcs
      - other
    * - dynamic_range
+     - extracted OTA and CMFB
      - dB
      - 68.46
      - 66.86
@@ -33,6 +37,7 @@ a corner with other conditions, named beside the value.
      - 70.54
      - -
    * - dynamic_range_stretch
+     - extracted OTA and CMFB
      - dB
      - 68.46
      - 66.86
@@ -41,6 +46,7 @@ a corner with other conditions, named beside the value.
      - 70.54
      - -
    * - thd_1m
+     - extracted OTA and CMFB
      - dBc
      - -78.23
      - -73.9
@@ -49,6 +55,7 @@ a corner with other conditions, named beside the value.
      - -73.52
      - -
    * - thd_250k
+     - extracted OTA and CMFB
      - dBc
      - -69.74
      - -68.41
@@ -57,6 +64,7 @@ a corner with other conditions, named beside the value.
      - -63.12
      - -
    * - thd_1m_stretch
+     - extracted OTA and CMFB
      - dBc
      - -78.23
      - -73.9
@@ -65,6 +73,7 @@ a corner with other conditions, named beside the value.
      - -73.52
      - -
    * - thd_250k_stretch
+     - extracted OTA and CMFB
      - dBc
      - -69.74
      - -68.41
@@ -73,6 +82,7 @@ a corner with other conditions, named beside the value.
      - -63.12
      - -
    * - phase_step
+     - extracted OTA and CMFB
      - deg
      - 9.048
      - 9.046
@@ -81,6 +91,7 @@ a corner with other conditions, named beside the value.
      - 9.027
      - -
    * - summation
+     - extracted OTA and CMFB
      - dB
      - -0.000294
      - -0.002725
@@ -89,6 +100,7 @@ a corner with other conditions, named beside the value.
      - 0.003621
      - -
    * - beam_typical
+     - extracted OTA and CMFB
      - dB
      - -0.2032
      - -
@@ -97,6 +109,7 @@ a corner with other conditions, named beside the value.
      - -
      - -
    * - beam
+     - extracted OTA and CMFB
      - dB
      - -0.2032
      - -0.6156
@@ -105,6 +118,7 @@ a corner with other conditions, named beside the value.
      - -0.5369
      - -
    * - offset_1m
+     - extracted OTA and CMFB
      - mV
      - -9.42, 11.4
      - -
@@ -113,6 +127,7 @@ a corner with other conditions, named beside the value.
      - -
      - -
    * - offset_250k
+     - extracted OTA and CMFB
      - mV
      - -25.51, 28.6
      - -
@@ -121,6 +136,7 @@ a corner with other conditions, named beside the value.
      - -
      - -
    * - pm_dm_1m
+     - extracted OTA and CMFB
      - deg
      - 68.95
      - 68.54
@@ -129,6 +145,7 @@ a corner with other conditions, named beside the value.
      - 67.15
      - -
    * - pm_cm_1m
+     - extracted OTA and CMFB
      - deg
      - 69.22
      - 76.51
@@ -137,6 +154,7 @@ a corner with other conditions, named beside the value.
      - 54.55
      - -
    * - pm_dm_250k
+     - extracted OTA and CMFB
      - deg
      - 68.6
      - 69.04
@@ -145,6 +163,7 @@ a corner with other conditions, named beside the value.
      - 67.9
      - -
    * - pm_cm_250k
+     - extracted OTA and CMFB
      - deg
      - 72.55
      - 77.95
@@ -153,6 +172,7 @@ a corner with other conditions, named beside the value.
      - 63.22
      - -
    * - startup
+     - extracted OTA and CMFB
      - us
      - 1.463, 1.511
      - 1.552, 1.612
@@ -161,6 +181,7 @@ a corner with other conditions, named beside the value.
      - 1.753, 1.548
      - -
    * - power_1m
+     - extracted OTA and CMFB
      - mW
      - 1.767
      - -
@@ -169,6 +190,7 @@ a corner with other conditions, named beside the value.
      - -
      - -
    * - power_250k
+     - extracted OTA and CMFB
      - mW
      - 1.099
      - -
@@ -176,7 +198,62 @@ a corner with other conditions, named beside the value.
      - -
      - -
      - -
+   * - model_agreement
+     - model and transistors
+     - dB
+     - 0.08176
+     - 0.09182
+     - 0.05201
+     - 0.0689
+     - 0.07501
+     - -
+   * - seqgen_bench
+     - RTL, Icarus
+     - -
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - seqgen_reset
+     - RTL, Icarus
+     - -
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - seqgen_route
+     - routed, OpenROAD
+     - -
+     - 0
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - seqgen_setup
+     - routed, OpenROAD
+     - ns
+     - 0.3668
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - seqgen_hold
+     - routed, OpenROAD
+     - ns
+     - 0.0812
+     - -
+     - -
+     - -
+     - -
+     - -
    * - beam_phase
+     - extracted OTA and CMFB
      - deg
      - 3.624
      - -11.62
@@ -185,6 +262,7 @@ a corner with other conditions, named beside the value.
      - 13.9
      - -
    * - tail_headroom
+     - extracted OTA and CMFB
      - mV
      - 401.6, 449.9
      - 274.6, 274.6, 329.4, 329.4
@@ -193,6 +271,7 @@ a corner with other conditions, named beside the value.
      - 220.9, 260.6
      - -
    * - gain_1m
+     - extracted OTA and CMFB
      - -
      - 1.576
      - 1.594
@@ -201,6 +280,7 @@ a corner with other conditions, named beside the value.
      - 1.464
      - -
    * - gain_250k
+     - extracted OTA and CMFB
      - -
      - 1.565
      - 1.577
@@ -209,6 +289,7 @@ a corner with other conditions, named beside the value.
      - 1.455
      - -
    * - cutoff_1m
+     - extracted OTA and CMFB
      - kHz
      - 1093
      - 789.1
@@ -217,6 +298,7 @@ a corner with other conditions, named beside the value.
      - 1567
      - -
    * - cutoff_250k
+     - extracted OTA and CMFB
      - kHz
      - 247.6
      - 161.9
@@ -225,6 +307,7 @@ a corner with other conditions, named beside the value.
      - 369.9
      - -
    * - cutoff_ratio
+     - extracted OTA and CMFB
      - -
      - 0.2265
      - 0.2052
@@ -233,6 +316,7 @@ a corner with other conditions, named beside the value.
      - 0.2361
      - -
    * - q_1m
+     - extracted OTA and CMFB
      - -
      - 0.6715
      - 0.671
@@ -241,6 +325,7 @@ a corner with other conditions, named beside the value.
      - 0.7285
      - -
    * - q_250k
+     - extracted OTA and CMFB
      - -
      - 0.6573
      - 0.6429
@@ -249,6 +334,7 @@ a corner with other conditions, named beside the value.
      - 0.6397
      - -
    * - noise_resistor
+     - extracted OTA and CMFB
      - uV
      - 67.36
      - 83.93
@@ -257,6 +343,7 @@ a corner with other conditions, named beside the value.
      - 48.59
      - -
    * - noise_ota
+     - extracted OTA and CMFB
      - uV
      - 82.92
      - 97.19
@@ -265,6 +352,7 @@ a corner with other conditions, named beside the value.
      - 68.61
      - -
    * - summing_node
+     - extracted OTA and CMFB
      - mV
      - 321.3
      - 321.2
@@ -273,6 +361,7 @@ a corner with other conditions, named beside the value.
      - 322.6
      - -
    * - input_pin_current
+     - extracted OTA and CMFB
      - uA
      - 2.822
      - 1.997
@@ -281,6 +370,7 @@ a corner with other conditions, named beside the value.
      - 4.053
      - -
    * - thd_250k_crossing
+     - extracted OTA and CMFB
      - dBc
      - -
      - -
@@ -289,6 +379,7 @@ a corner with other conditions, named beside the value.
      - -
      - -63.99 (ff_cold temp=105 vdd=1.08)
    * - startup_crossing
+     - extracted OTA and CMFB
      - us
      - -
      - -
@@ -297,6 +388,7 @@ a corner with other conditions, named beside the value.
      - -
      - 1.501 (ff_cold temp=105 vdd=1.08), 1.443 (ff_cold temp=105 vdd=1.08)
    * - output_common_mode
+     - extracted OTA and CMFB
      - mV
      - 592.2, 598.2
      - 592.9, 599
@@ -305,6 +397,7 @@ a corner with other conditions, named beside the value.
      - 588.1, 590.8
      - -
    * - output_load_line
+     - extracted OTA and CMFB
      - uA
      - 22.04
      - 21.12
@@ -313,6 +406,7 @@ a corner with other conditions, named beside the value.
      - 21
      - -
    * - channel_gain_spread
+     - extracted OTA and CMFB
      - dB
      - -0.0007659, 0.01833
      - -
@@ -321,10 +415,47 @@ a corner with other conditions, named beside the value.
      - -
      - -
    * - channel_phase_spread
+     - extracted OTA and CMFB
      - deg
      - 8.591e-06, 0.0001246
      - -
      - -
      - -
      - -
+     - -
+   * - model_q_1m
+     - model and transistors
+     - -
+     - 0.6527
+     - 0.6606
+     - 0.6738
+     - 0.6545
+     - 0.6874
+     - -
+   * - model_q_250k
+     - model and transistors
+     - -
+     - 0.6665
+     - 0.6627
+     - 0.6785
+     - 0.6761
+     - 0.6765
+     - -
+   * - model_cutoff_1m
+     - model and transistors
+     - kHz
+     - 1062
+     - 777.1
+     - 1144
+     - 1474
+     - 1458
+     - -
+   * - model_noise
+     - model and transistors
+     - uV
+     - 106.8
+     - 128.4
+     - 90.38
+     - 84.96
+     - 84.06
      - -

@@ -45,6 +45,10 @@ SUMMARY = [
     ("seqgen_hold", "sequence generator hold slack, slow and fast, 5 % derate", "at least 0 ns", "min"),
 ]
 
+# rows that no analog corner bears, with what their place column says instead
+PLACES = {"seqgen_bench": "RTL, Icarus", "seqgen_reset": "RTL, Icarus", "seqgen_route": "routed",
+          "seqgen_setup": "routed, both corners", "seqgen_hold": "routed, both corners"}
+
 VIEW = ("the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the "
         "commutators, feedback network and bias block from their schematics")
 
@@ -87,7 +91,7 @@ def summary(values, units, run):
             text = f"{min(numbers):.3g} to {max(numbers):.3g} mV (mean and 3 sigma)"
         else:
             value = worst([value for value, _ in found], rule)
-            corner = next(corner for number, corner in found if number == value)
+            corner = PLACES.get(row) or next(corner for number, corner in found if number == value)
             text = f"{value:.4g} {units.get(row, '')}"
         lines.append(f"| {label} | {limit} | {text.strip()} | {corner} |")
     lines += ["", "<!-- end of results -->"]

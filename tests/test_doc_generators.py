@@ -179,6 +179,13 @@ def test_tables_summary_names_the_corner_of_the_worst():
     assert "| power, 1 MHz mode, tt | at most 2.5 mW | not run | |" in text
 
 
+def test_tables_summary_places_logic_rows_by_their_view():
+    values = {"seqgen_setup": {"tt": [0.37]}, "seqgen_bench": {"tt": [0.0]}}
+    text = tables.summary(values, {"seqgen_setup": "ns"}, "run X")
+    assert "| 0.37 ns | routed, both corners |" in text
+    assert "| sequence generator bench failures | 0 | 0 | RTL, Icarus |" in text
+
+
 def test_tables_full_puts_the_project_corner_and_other_conditions_in_their_columns():
     values, units = tables.read(RESULTS)
     benches = {row: "thd_250k" for row in values}

@@ -33,7 +33,7 @@ the two frozen switch states. The last two rows run the thd_250k and startup ben
 bcs passives, 1.08 V and 105 C: a crossing near the THD limit, and one where start-up failed
 before the common-mode fix in the design notes.
 
-<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 9a4ff15, 2026-12-20); do not edit by hand -->
+<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 12a2bdf, 2026-12-20); do not edit by hand -->
 
 | figure | limit | worst | where |
 |---|---|---|---|
@@ -56,6 +56,12 @@ before the common-mode fix in the design notes.
 | power, 250 kHz mode, tt | at most 1.2 mW | 1.099 mW | tt |
 | THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives | at most -60 dBc | -63.99 dBc | ff_cold temp=105 vdd=1.08 |
 | start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.501 us | ff_cold temp=105 vdd=1.08 |
+| model against transistors, beam amplitude | at most 0.3 dB | 0.09182 dB | ss_hot |
+| sequence generator bench failures | 0 | 0 | RTL, Icarus |
+| sequence generator outputs unknown after reset | 0 | 0 | RTL, Icarus |
+| sequence generator route and antenna violations | 0 | 0 | routed |
+| sequence generator setup slack, slow and fast, 5 % derate | at least 0 ns | 0.3668 ns | routed, both corners |
+| sequence generator hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0812 ns | routed, both corners |
 
 <!-- end of results -->
 
@@ -71,7 +77,7 @@ judges them alone: DRC with the kit's KLayout deck, LVS and extraction by Magic,
 on the `core_loop` bench, and a planted layout fault. Layout plots are `doc/layout_ota.png` and
 `doc/layout_cmfb.png`.
 
-Figures of `signoff run signoff/core.toml` at commit 9a4ff15 (SIGNOFF PASS), extracted layouts:
+Figures of `signoff run signoff/core.toml` at commit 12a2bdf (SIGNOFF PASS; the same figures as at 9a4ff15, where the cells were last changed), extracted layouts:
 
 | figure | limit | value |
 |---|---|---|
@@ -85,22 +91,31 @@ Figures of `signoff run signoff/core.toml` at commit 9a4ff15 (SIGNOFF PASS), ext
 
 ## Use
 
-Build the netlists, the layouts and their extracted netlists, then run the main job, the steered
-beam at the typical corner:
+Build the netlists, the layouts, their extracted netlists and the compiled model, then run the
+main job, the steered beam at the typical corner:
 
-    make netlists layout extracted
+    make netlists layout extracted model
     make beam
 
-Run the tests of the measurement code (what `.ci/run` calls before `signoff run`):
+Run the tests of the measurement code, the model and the sequence generator's bench (what
+`.ci/run` calls before `signoff run`):
 
     python3 -m pytest -q
 
-`make signoff` runs every bench at every corner (about 12 minutes on 8 cores), and `make plots`
-redraws the datasheet plots from that run (needs matplotlib). Two sweeps stay outside CI:
+`make signoff` runs every bench at every corner, the model bench, the sequence generator's
+testbench and its OpenROAD flow, and the planted faults. The whole of `.ci/run` took 31 minutes
+on 8 cores in a clean clone of commit 12a2bdf. `make datasheet RUN="..."` remakes the
+datasheet's tables and plots from that run (needs matplotlib). The sequence generator's parts
+also run alone: `bash benches/seqgen.sh` (Icarus, about 10 s) and `bash flow/seqgen.sh` (the
+stock flow into `build/flow/seqgen`, about 7 minutes on three cores).
+
+Three sweeps stay outside CI. `make sweep` fits the model at tt and runs it over every steering
+step in both modes, and writes `doc/beam_pattern.txt` and its plot (about 6 minutes).
 `make crossings` runs the shortest bench of each block at ten crossings of process, supply,
 temperature and passives on the schematics and writes `doc/crossings.rst`, and `make mismatch`
 runs the offset bench with 30 samples at tt, ss_cold and ff_cold and the channel-matching bench
-and writes `doc/mismatch.rst`. Both exit non-zero when a figure misses, after writing the table.
+and writes `doc/mismatch.rst`. Each exits non-zero when a run fails or a figure misses, after
+writing its table.
 
 ## Required tools
 
@@ -111,8 +126,11 @@ and writes `doc/mismatch.rst`. Both exit non-zero when a figure misses, after wr
 | xschem | netlists of the leaf cells (`make netlists`) |
 | Magic 8.3 | layouts (`make layout`) and their extraction (`make extracted`) |
 | KLayout | the kit's DRC deck, run by signoff; layout plots |
+| OpenVAF | compiles the Verilog-A model (`make model`) |
+| Icarus Verilog | the sequence generator's testbench |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the sequence generator's flow, on the kit's `ihp-sg13g2` platform |
 | IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | models, symbols, device generators and rule decks |
-| Python 3.11 with numpy, scipy, pytest | measurement code and its tests |
+| Python 3.11 with numpy, scipy, pytest | measurement code and its tests; matplotlib for `make plots` and `make sweep` |
 
 ## Files
 
@@ -120,10 +138,14 @@ and writes `doc/mismatch.rst`. Both exit non-zero when a figure misses, after wr
 |---|---|
 | `xschem/` | leaf cells: commutator, ota, cmfb, fbnet, bias |
 | `netlist/skamix.spice` | hand-written top level, `skamix` around `skamix_core` |
+| `netlist/skamix_model.spice` | the Verilog-A model wrapped in the top level's ports |
+| `model/skamix.va` | Verilog-A behavioural model, compiled by OpenVAF (`make model`) |
+| `rtl/seqgen.sv` | sequence generator |
+| `flow/` | configuration and script of the sequence generator's OpenROAD flow, its report reader |
 | `layout/` | layout scripts of the OTA and CMFB, the finger merge of their extracted netlists |
-| `benches/` | ngspice decks, one figure set each, and their shared fixture |
-| `skamix_meas/` | measurement code run after the decks (`python3 -m skamix_meas.post BENCH`) |
+| `benches/` | ngspice decks, one figure set each, their shared fixture, and the sequence generator's Icarus testbench |
+| `skamix_meas/` | measurement code run after the decks (`python3 -m skamix_meas.post BENCH`) and the model bench (`python3 -m skamix_meas.model`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configuration of the crossing sweep |
-| `doc/` | datasheet, design review, design notes, crossing and mismatch tables, plots |
+| `doc/` | datasheet, design review, design notes, result, model, crossing and mismatch tables, beam pattern, plots, and their generators |
 | `tests/` | tests of the measurement code and generators, and planted faults |
