@@ -335,3 +335,14 @@ stayed near 800 after three passes of the detailed router, at four to five minut
 global router now keeps more of Metal2 for pin access (adjustments of 0.6 on Metal2, 0.4 on
 Metal3 and 0.3 above) and placement leaves one free site on each side of every cell. The route
 is clean after four passes.
+
+CI over its 30 minutes
+----------------------
+
+``.ci/run`` on clean clones of 12a2bdf and 99fb2b3 took 31.0 and 30.6 minutes on 8 cores, over
+the 30 minutes that CI aims at. The planted fault on the feedback bank reruns the model bench at
+every corner, two corners at a time, and the bench ran its eight block runs one after another,
+about 3.5 minutes a corner under load. The independent runs (response, both THD benches, noise in
+both modes and the transistor beam) now start together, each in a folder of its own with one
+ngspice thread, followed by the two model runs of the sources' noise and then the model's noise
+and beam. A corner takes 2.5 minutes alone (tt, ``signoff sim``), with the same figures.

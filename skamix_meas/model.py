@@ -2,13 +2,13 @@
 
 Run as `python3 -m skamix_meas.model` from the project root, as signoff's command bench `model`, with
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. The block runs are the project's own decks
-(response, noise, thd_1m, thd_250k, beam) with their includes pointed at this corner's netlists.
+(response, noise, thd_1m, thd_250k, beam) with their includes pointed at this corner's netlists,
+each in a folder of its own under SIGNOFF_DIR.
 """
 
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -64,24 +64,36 @@ def localise(text, header, netlist, top, fixture, dut, overrides=None):
     return "\n".join(head + body) + "\n"
 
 
+class Run:
+    """One ngspice run, started at once in a folder of its own; wait() gives its CPU seconds."""
+
+    def __init__(self, folder, name, text, outputs, env=None):
+        self.folder, self.name, self.outputs = Path(folder), name, outputs
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=self.log,
+                                        stderr=subprocess.STDOUT, env={**os.environ, **(env or {})})
+
+    def wait(self):
+        """Fails unless ngspice exits 0, prints no error and writes every output."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = status = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        log = self.folder / f"{self.name}.log"
+        if status != 0 or re.search(r"^\s*error", log.read_text(errors="replace"), flags=re.IGNORECASE | re.MULTILINE):
+            raise MeasurementError(f"{self.name}: ngspice failed (exit {status}); see {log}")
+        missing = [output for output in self.outputs if not (self.folder / output).exists()]
+        if missing:
+            raise MeasurementError(f"{self.name}: ngspice wrote no {', '.join(missing)}")
+        return usage.ru_utime + usage.ru_stime
+
+
 def run(folder, name, text, outputs, env=None):
-    """Run one deck in folder; returns its CPU seconds. Fails unless ngspice exits 0 and writes every output."""
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env={**os.environ, **(env or {})}).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*error", log_text, flags=re.IGNORECASE | re.MULTILINE):
-        raise MeasurementError(f"{name}: ngspice failed (exit {status}); see {folder / (name + '.log')}")
-    missing = [output for output in outputs if not (folder / output).exists()]
-    if missing:
-        raise MeasurementError(f"{name}: ngspice wrote no {', '.join(missing)}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    """Run one deck in folder and wait for it; returns its CPU seconds."""
+    return Run(folder, name, text, outputs, env).wait()
 
 
 # fits
@@ -150,7 +162,13 @@ def amplitude_error_db(model, transistors):
 
 # bench
 
+NOISE_OUTPUTS = ["noise_0.txt", "noise_1.txt", "noise_parts_0.txt", "noise_parts_1.txt"]
+
+
 class Bench:
+    """The model bench at one corner. Runs that do not depend on each other go together, each in a
+    folder of its own under the run folder, one ngspice thread each."""
+
     def __init__(self, folder, header, netlist, root=ROOT):
         self.folder, self.header, self.netlist, self.root = Path(folder), header, netlist, Path(root)
         self.cpu = {}
@@ -163,44 +181,48 @@ class Bench:
         return localise(text, self.header, self.netlist, self.root / "netlist/skamix.spice",
                         self.root / "benches/fixture.spice", self.root / "benches/dut.spice", overrides)
 
-    def simulate(self, name, text, outputs):
-        self.cpu[name] = run(self.folder, name, text, outputs)
+    def simulate(self, runs):
+        """Start every (name, deck text, outputs) at once and wait for all; the first failure is raised."""
+        started = [Run(self.folder / name, name, text, outputs) for name, text, outputs in runs]
+        failures = []
+        for job in started:
+            try:
+                self.cpu[job.name] = job.wait()
+            except MeasurementError as error:
+                failures.append(error)
+        if failures:
+            raise failures[0]
 
-    def noise_rms(self, prefix):
-        totals = [integrate(*self.noise_table(f"{prefix}_{state}.txt"), *NOISE_BAND) for state in (0, 1)]
+    def table(self, name, output):
+        return read_table(self.folder / name / output)
+
+    def noise_rms(self, name):
+        totals = []
+        for state in (0, 1):
+            table = self.table(name, f"noise_{state}.txt")
+            totals.append(integrate(table["frequency"], table["onoise_spectrum"], *NOISE_BAND))
         return math.sqrt((totals[0] ** 2 + totals[1] ** 2) / 2)
 
-    def noise_table(self, name):
-        table = read_table(self.folder / name)
-        return table["frequency"], table["onoise_spectrum"]
-
     def fit(self):
-        self.simulate("response", self.deck("response"), ["response_1.txt", "response_0.txt"])
+        self.simulate([("response", self.deck("response"), ["response_1.txt", "response_0.txt"])]
+                      + [(f"thd_{mode}", self.deck(f"thd_{mode}"), ["thd.txt"]) for mode in MODES]
+                      + [(f"noise_{mode}", self.deck("noise", overrides={"fast": level}), NOISE_OUTPUTS)
+                         for mode, level in MODES.items()]
+                      + [("beam", self.deck("beam"), ["beam.txt"])])
         parameters = {}
         for mode, level in MODES.items():
-            table = read_table(self.folder / f"response_{level}.txt")
+            table = self.table("response", f"response_{level}.txt")
             g, fn, q, f3 = fit_response(table["frequency"], table["h"])
-            parameters[mode] = {"g": g, "fn": fn, "q": q, "f3": f3, "en": 0.0, "a3": 0.0}
-
-        for mode, level in MODES.items():
-            self.simulate(f"thd_{mode}", self.deck(f"thd_{mode}"), ["thd.txt"])
-            table = read_table(self.folder / "thd.txt")
+            table = self.table(f"thd_{mode}", "thd.txt")
             a3, hd3 = cubic(table["time"], table["v(outp)"] - table["v(outn)"])
-            parameters[mode].update(a3=a3, hd3=hd3)
-            (self.folder / "thd.txt").rename(self.folder / f"thd_{mode}.txt")
+            parameters[mode] = {"g": g, "fn": fn, "q": q, "f3": f3, "en": 0.0, "a3": a3, "hd3": hd3}
 
         # the model's inputs carry the 500 ohm sources' own noise, so en takes only the rest
         self.write_card(parameters)
-        for mode, level in MODES.items():
-            outputs = [f"noise_{state}.txt" for state in (0, 1)] + [f"noise_parts_{state}.txt" for state in (0, 1)]
-            self.simulate(f"noise_{mode}", self.deck("noise", overrides={"fast": level}), outputs)
-            for state in (0, 1):
-                (self.folder / f"noise_{state}.txt").rename(self.folder / f"noise_{mode}_{state}.txt")
-            self.simulate(f"model_sources_{mode}", self.deck("noise", model=True, overrides={"fast": level}), outputs)
-            for state in (0, 1):
-                (self.folder / f"noise_{state}.txt").rename(self.folder / f"model_sources_{mode}_{state}.txt")
+        self.simulate([(f"model_sources_{mode}", self.deck("noise", model=True, overrides={"fast": level}),
+                        NOISE_OUTPUTS) for mode, level in MODES.items()])
+        for mode, values in parameters.items():
             total, sources = self.noise_rms(f"noise_{mode}"), self.noise_rms(f"model_sources_{mode}")
-            values = parameters[mode]
             values.update(noise=total, en=noise_density(total, sources, values["fn"], values["q"]))
         self.write_card(parameters)
         return parameters
@@ -210,15 +232,10 @@ class Bench:
             "* skamix_fit: model parameters fitted at this corner by skamix_meas.model\n" + model_card(parameters))
 
     def compare(self, parameters):
-        self.simulate("noise_model", self.deck("noise", model=True), ["noise_0.txt", "noise_1.txt"])
-        for state in (0, 1):
-            (self.folder / f"noise_{state}.txt").rename(self.folder / f"noise_model_{state}.txt")
-        self.simulate("beam", self.deck("beam"), ["beam.txt"])
-        (self.folder / "beam.txt").rename(self.folder / "beam_transistors.txt")
-        self.simulate("beam_model", self.deck("beam", model=True), ["beam.txt"])
-        (self.folder / "beam.txt").rename(self.folder / "beam_model.txt")
-        transistors, _ = baseband(self.folder / "beam_transistors.txt", *BEAM_WINDOW)
-        model, _ = baseband(self.folder / "beam_model.txt", *BEAM_WINDOW)
+        self.simulate([("noise_model", self.deck("noise", model=True), NOISE_OUTPUTS),
+                       ("beam_model", self.deck("beam", model=True), ["beam.txt"])])
+        transistors, _ = baseband(self.folder / "beam" / "beam.txt", *BEAM_WINDOW)
+        model, _ = baseband(self.folder / "beam_model" / "beam.txt", *BEAM_WINDOW)
         figures = {"amplitude_error_db": amplitude_error_db(model, transistors),
                    "transistor_mv": transistors * 1e3, "model_mv": model * 1e3}
         for mode, values in parameters.items():

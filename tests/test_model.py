@@ -158,3 +158,13 @@ def test_main_needs_the_signoff_folders(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["model"]) == 2
+
+
+def test_bench_runs_every_deck_in_its_own_folder_and_raises_the_first_failure(tmp_path):
+    bench = model.Bench(tmp_path, None, None)
+    good = "* good\nr1 a 0 1\nv1 a 0 1\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n"
+    broken = "* broken\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(MeasurementError, match="broken"):
+        bench.simulate([("broken", broken, []), ("good", good, ["out.txt"])])
+    assert (tmp_path / "good" / "out.txt").exists()
+    assert "good" in bench.cpu and "broken" not in bench.cpu
