@@ -3,8 +3,20 @@ DRAWN = ota cmfb
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlists
+.PHONY: netlists kit
 .DELETE_ON_ERROR:
+
+# kit files that the builds and benches read; xschem and Magic say nothing useful when one is missing
+KIT_FILES = $(XSCHEMRC) $(MAGICRC) \
+	$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib \
+	$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi \
+	$(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/sg13g2_pr/sg13_lv_nmos.sym
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+		test -f "$$file" || { echo "kit file missing: $$file (PDK_ROOT=$(PDK_ROOT))" >&2; exit 1; }; \
+	done
 
 # schematic netlists
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -14,8 +26,7 @@ build/xschem:
 
 # xschem can exit without a netlist when its user folder is missing, so the
 # folder is created first and the output is checked
-build/xschem/%.spice: xschem/%.sch | build/xschem
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+build/xschem/%.spice: xschem/%.sch | build/xschem kit
 	mkdir -p "$(HOME)/.xschem"
 	rm -f $@
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
@@ -29,8 +40,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout:
 	mkdir -p $@
 
-build/layout/%.gds: layout/%.tcl | build/layout
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+build/layout/%.gds: layout/%.tcl | build/layout kit
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log >&2; exit 1; }
@@ -59,13 +69,13 @@ SWEEP_DIR = build/sweeps
 
 # main job: the steered beam at the typical corner
 .PHONY: beam test signoff plots
-beam: netlists model
+beam: netlists extracted model
 	signoff sim signoff/skamix.toml beam --corner tt
 
 test:
 	python3 -m pytest -q
 
-signoff: netlists model
+signoff: netlists extracted model
 	signoff run signoff/skamix.toml
 
 # datasheet plots from the last signoff run

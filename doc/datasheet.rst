@@ -7,8 +7,8 @@ and an rsil resistor R1 into a transmission-gate cross-over pair, which connects
 crossed to the summing nodes of one fully differential two-stage OTA as its sequence bit is 1 or
 0. The OTA, the feedback resistors R2 and the summing-node capacitor C1 form an active-Gm-RC
 biquad whose second pole is the OTA's own unity-gain frequency. The output is the low-pass of the
-sequence-weighted sum of the inputs, with a gain of R2/R1 (about pi/2) a channel, so eight
-in-phase 100 mVpp channels mixed by square waves reach 0.8 Vpp.
+sequence-weighted sum of the inputs, with a gain of R2/R1 (1.65 at tt, a little above pi/2) a
+channel, so eight in-phase 100 mVpp channels mixed by square waves reach about 0.84 Vpp.
 
 Every figure in this datasheet names the run that made it and its view. The circuit's figures
 come from ``signoff run signoff/skamix.toml`` with the OTA and CMFB extracted from their layouts
@@ -48,23 +48,24 @@ Blocks
    * - block
      - contents
    * - commutator (x8)
-     - R1 of 6.9 kohm rsil a side, four transmission gates at the summing nodes (NMOS 8/0.13 um,
+     - R1 of 4.2 kohm rsil a side, four transmission gates at the summing nodes (NMOS 8/0.13 um,
        160 ohm), two-inverter driver making seq and its complement
    * - ota
-     - PMOS input pair 800/2 um on split 0.33 mA tails, rsil degeneration between the sources
-       (shorted by a PMOS switch in the 1 MHz mode), NMOS folded cascode, class-A second stage
-       of 0.11 mA into 1440/4 um loads of 0.13 mA, 45 pF Miller capacitors with 900 ohm nulling
-       resistors
+     - PMOS input pair 800/2 um on split tails of 0.32 mA (0.1 mA in the 250 kHz mode), rsil
+       degeneration between the sources (shorted by a PMOS switch in the 1 MHz mode), NMOS folded
+       cascode, class-A second stage of 32/1 um into 1440/4 um loads of 0.2 mA, 43.6 pF Miller
+       capacitors with 900 ohm nulling resistors
    * - cmfb
      - 100 kohm rppd sense with 0.94 pF bypass, NMOS pair (40/1 um) against vcm on short PMOS
        diode loads (16/0.5 um), current output into the common-mode share (about 40 %) of the
        folded-cascode sinks
    * - fbnet
-     - R2 of 12 kohm rsil a side, C1 base and the slow-mode cap_cmim bank with its switches
+     - R2 of 8.2 kohm rsil a side, C1 base (90 pF) and the slow-mode cap_cmim bank (270 pF) with
+       its 40 um switches
    * - bias
-     - NMOS mirror of the 20 uA reference, mode switch that halves the input stage, the sinks
-       and the cmfb, fixed line for the output stage and the cascode bias; the sink diode sits
-       under a replica cascode, so the sinks' current tracks over temperature
+     - NMOS mirror of the 20 uA reference, mode switch that cuts the input stage, the sinks
+       and the cmfb to a third, fixed line for the output stage and the cascode bias; the sink
+       diode sits under a replica cascode, so the sinks' current tracks over temperature
 
 Ports
 -----
@@ -79,7 +80,7 @@ Ports
    * - inp0..7, inn0..7
      - in
      - 0.3 V common mode, up to 100 mVpp differential, 500 ohm source
-     - echoes from the VGA; each pin returns about 3 uA to its source (summing node at 0.32 V)
+     - echoes from the VGA; each pin returns about 4 uA to its source (summing node at 0.32 V)
    * - seq0..7
      - in
      - 1.2 V CMOS, 200 MHz grid
@@ -161,6 +162,46 @@ Steered beam
 Differential output of the beam bench at tt: a 5.5 MHz echo at 50 mVpp on every channel, channel
 k and its 5 MHz sequence delayed by 4k steps of 5 ns, gives a 500 kHz baseband.
 
+Linearity with the sequences running
+------------------------------------
+
+The THD rows hold the sequences, as the specification states them. In use the sequences run, and
+the summing nodes carry the mixing products of every channel (60 to 75 mV pk-pk at full scale).
+Three benches drive the product that way, with all eight channels in phase at 100 mVpp and 5 MHz
+sequences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - input
+     - baseband
+     - window
+     - figure and rows
+   * - ``running_1m``
+     - 5.1 MHz
+     - 100 kHz, 1 MHz mode
+     - last 10 us of 16 us
+     - ``thd_dbc``, harmonics 2 to 9; ``thd_running_1m`` (at most -60 dBc) and its -70 dBc
+       stretch row
+   * - ``running_250k``
+     - 5.1 MHz
+     - 100 kHz, 250 kHz mode
+     - last 10 us of 24 us
+     - as above; ``thd_running_250k``
+   * - ``running_edge``
+     - 5.5 MHz
+     - 500 kHz, 1 MHz mode
+     - last 4 us of 10 us
+     - ``hd3_dbc``; stretch row ``thd_running_edge``
+
+The settles (6 us in the 1 MHz mode, 14 us in the 250 kHz mode) were measured at ss_hot, the
+slowest corner, as the time after which the window's THD stops moving. The edge bench reads the
+third harmonic alone, because the sequences' even harmonics put mixing products of the input on
+other multiples of 500 kHz (4.5 MHz is 10 MHz less 5.5 MHz) that no distortion makes. At the band
+edge the loop gain is about 1.4, so the class-A stage carries most of the linearity there
+(design notes). @@RUNNING@@
+
 Operating point
 ---------------
 
@@ -193,23 +234,29 @@ x = sum of w_k (inp_k - inn_k) drives the biquad of the plan,
 
     y/x = G / (s^2/(wu p) + s NG/wu + 1),  NG = 1 + 8G,  wu = Q NG wn,  p = wn/(Q NG)
 
-which the model solves as y + u'/wu = G x with u = NG y + y'/p. White noise of density en enters
-with x, so the output density at low frequency is en, and the output is y - a3 y^3 about vcm. The
-mode pin selects one of two parameter sets (G, fn, Q, en, a3) through the same smooth function.
+which the model solves as y + u'/wu = G x with u = NG y + y'/p. The sum reaches the biquad through
+a pole at 1.6 GHz (tsum = 0.1 ns), because a sum that steps at every sequence edge leaves
+integration errors near -85 dBc in the baseband at the 1 ns steps of the running benches. White
+noise of density en and 1/f noise of density ef at 1 kHz enter with x, so the output density at
+low frequency is their sum, and the output is y - a3 y^3 about vcm. The mode pin selects one of
+two parameter sets (G, fn, Q, en, ef, a3) through the same smooth function.
 
 The ``model`` bench fits the parameters at each corner to block runs of the circuit through the
-project's own decks: G, fn and Q from the response bench's ``.ac`` over the passband, en from the
-noise bench in both modes (less what the bench's 500 ohm sources give through the model), and a3
-from the third harmonic of the THD benches. It then runs the beam bench's stimulus on the
-circuit and on the model and prints ``amplitude_error_db``, the magnitude of 20 log10 of the
-ratio of the two 500 kHz baseband amplitudes (row ``model_agreement``, at most 0.3 dB). The
-fitted Q has a window of its own in both modes (rows ``model_q_1m`` and ``model_q_250k``), so a
-circuit fault that moves the filter moves a figure of the model: the planted fault
-``fbnet_bank_phase`` drives the slow-mode bank from the wrong phase of mode. The model's fitted
-Q of the 1 MHz mode then read 1.24 at tt against a window of 0.6 to 0.85 (``signoff sim`` of the
-model bench on a patched copy, uncommitted work on top of aed8461), while the amplitude
-agreement still held at 0.13 dB, because the model follows the circuit. ``signoff run`` at
-commit 12a2bdf planted the fault in a copy of the project and found it caught.
+project's own decks: G, fn and Q from the response bench's ``.ac`` over the passband, en and ef
+from the noise bench's spectra in both modes (less what the bench's 500 ohm sources give through
+the model), so that the model's integrated noise equals the circuit's from 1 kHz to 30 kHz and
+from 1 kHz to 1 MHz, and a3 from the third harmonic of the running benches, where the product's
+full-scale distortion is. Its sign follows the harmonic's phase, negative where the circuit
+expands. The bench then runs the beam bench's stimulus on the circuit and on the model and prints
+``amplitude_error_db``, the magnitude of 20 log10 of the ratio of the two 500 kHz baseband
+amplitudes (row ``model_agreement``, at most 0.3 dB), and runs both running benches on the model
+to print its THD beside the circuit's. The fitted Q has a window of its own in both modes (rows
+``model_q_1m`` and ``model_q_250k``), so a circuit fault that moves the filter moves a figure of
+the model: the planted fault ``fbnet_bank_phase`` drives the slow-mode bank from the wrong phase
+of mode. The model's fitted Q of the 1 MHz mode then read 1.24 at tt against a window of 0.6 to
+0.85 (``signoff sim`` of the model bench on a patched copy, uncommitted work on top of aed8461),
+while the amplitude agreement still held at 0.13 dB, because the model follows the circuit.
+``signoff run`` plants the fault in a copy of the project and checks that the row fails.
 
 .. include:: model.rst
 

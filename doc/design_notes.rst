@@ -346,3 +346,114 @@ about 3.5 minutes a corner under load. The independent runs (response, both THD 
 both modes and the transistor beam) now start together, each in a folder of its own with one
 ngspice thread, followed by the two model runs of the sources' noise and then the model's noise
 and beam. A corner takes 2.5 minutes alone (tt, ``signoff sim``), with the same figures.
+
+Full scale at the band edge: -55.5 dBc
+--------------------------------------
+
+With all eight channels at 100 mVpp, a 5.5 MHz input and 5 MHz sequences in the 1 MHz mode, the
+third harmonic of the 500 kHz baseband read -55.5 dBc at tt and -52.5 dBc at ss_cold_bcs (review
+runs on the extracted OTA and CMFB of 793725d), against -78 and -73.5 dBc on the THD rows, whose
+sequences are held. The summing nodes carry 33 to 58 mV pk-pk of mixing ripple there, which no
+held-sequence bench sees, so the ripple was suspected first.
+
+The runs below are copies of the benches on the same netlists (``signoff sim``). The new
+``running_1m`` and ``running_250k`` benches, with a 5.1 MHz input so that the 100 kHz baseband and
+its harmonics fall in band as in the THD rows, read -85.3 and -70.4 dBc at tt and -75.8 and
+-65.6 dBc at ss_cold_bcs, with 68 to 74 mV pk-pk of ripple on the summing nodes. The 5.5 MHz case
+reproduced -55.6 dBc at tt. A copy of ``thd_1m`` with a 500 kHz tone and the sequences held read
+-54.4 dBc, so the ripple is not the cause. The distortion belongs to the upper end of the band,
+where the loop gain is about 1.4 and the class-A stage drives the Miller capacitor and the
+feedback resistors with about 46 uA peak out of its 0.10 to 0.11 mA.
+
+Fix: the class-A stage carries 0.2 mA (its bias diode is 144 um against 240 um) and its transistor
+is 32 um wide. The held 500 kHz copy then read -63.3 dBc at tt (schematic). Its class-A gates
+carried 59 mV of the tone with 0.14 mV of third harmonic, and the folding nodes 31 mV with
+0.13 mV. The rest comes from the input pair and the fold, which the 1 MHz mode runs undegenerated
+for noise. The ``running_edge`` bench prints the third harmonic of the 5.5 MHz case at every
+corner.
+
+The stronger second stage lowered the 1 MHz mode's Q at the same C1, from 0.67 to 0.55 at tt
+(response bench, with Cc at 43.6 pF, which an earlier step of the same rework had set). Its
+output pole rose and the nulling zero moved down, so the loop lost the excess phase that had
+raised Q, and the model's fitted Q fell under the 0.6 floor of row ``model_q_1m`` at tt and
+ff_cold (0.597 and 0.591). C1 base units of 50 by 64 um instead of 50 by 50 um bring the fitted
+Q to about 0.63 at ff_cold. The lower feedback pole raises the OTA's noise gain, which costs about
+0.1 dB of dynamic range at ss_hot. A 600 ohm nulling resistor restores Q in the same way at the
+same noise (copies of the response and noise benches).
+
+Dynamic range toward 69 dB
+--------------------------
+
+The 69 dB stretch row missed at ss_hot with 66.86 dB (793725d, extracted). The noise bench's parts
+at ss_hot (``print all`` of the noise plot, 1 kHz to 1 MHz, 128.4 uV in all) give 78.7 uV from
+the eight R1 pairs, 22.5 uV from R2 and 18 uV from the 500 ohm sources. The transistors give
+97.2 uV: the input pair 64.6 uV (channel thermal 46.8, 1/f 37.1, induced gate noise 24.5), the
+common-mode sinks 44.4 uV, the main sinks 42.8 uV, the folding sources 26 uV and the fast-mode
+degeneration switch 18.4 uV. Two thirds of the total lies between 300 kHz and 1 MHz, where the
+noise gain of the OTA rises toward its zero at 1.4 times the cutoff. 69 dB allows 100.35 uV, so
+the transistors alone would have to fall to about 62 uV with the resistors as they are.
+
+Attempts, each a copy of the noise bench at ss_hot on the schematic:
+
+1. Impedance scaling. R1 and R2 at two thirds, C1 and the slow-mode bank at 1.5 times, with Cc
+   and C1 retuned to restore the cutoff and Q at tt: 67.47 dB. At 1.25 times: 67.37 dB before
+   the retune. The scaling then failed the gain row (next entry).
+2. Device area. Main and common-mode sinks twice as wide and long: +0.29 dB. Degeneration switch
+   four times as wide: +0.03 dB. Input pair twice as wide: +0.10 dB, because its gate
+   capacitance on the summing nodes lowers the feedback pole and raises Q, and the resistor
+   share rose from 84 to 91 uV. Input pair twice as long: -0.11 dB.
+3. Current. Input pair at 1.25 times its current: -0.06 dB. Its higher Gm widened the response,
+   and the resistor share rose from 84 to 87 uV.
+
+With the gain restored, the scaled resistors gave 67.10 dB at ss_hot (0.24 dB over the first
+cut) at a gain of 1.65 at tt, which puts eight full-scale channels at 0.84 Vpp, and the 250 kHz
+mode's THD at ss_cold_bcs fell to -67.2 dBc against -73.8 dBc with the first-cut resistors. The
+larger sinks, once the error amplifier's tail was scaled with them, gave 66.95 dB against
+66.86 dB. Neither was kept. The circuit keeps R1, R2 and the sinks of the first cut, and its noise
+bench reads 66.90 dB at ss_hot and 68.50 dB at tt (``signoff sim`` on the extracted OTA and CMFB,
+uncommitted work on top of 793725d). The transistors, about 97 uV at ss_hot, are above the
+62 uV that 69 dB leaves them beside the resistors. Their share is set by the input pair and the
+common-mode sinks: pair area adds induced gate noise and summing-node capacitance as fast as it
+removes 1/f noise, and halving the pair's thermal noise power takes twice its 0.64 mA, which
+passes the 2.5 mW of the 1 MHz mode. The stretch row stays open with its figure in
+``signoff/pending``.
+
+Gain 1.415 at ss_cold_bcs
+-------------------------
+
+With R1 and R2 at two thirds and the channel gain left at its old value, ``gain_1m`` read 1.415 at
+ss_cold_bcs against a floor of 1.45 (response bench, schematic). The 500 ohm source and the
+switches do not scale with rsil, and with bcs rsil at -40 C they become 20 % of R1 instead of
+13 %. An R1 of 4.2k set the gain at 1.65 at tt, 1.476 at ss_cold_bcs and 1.684 at ss_hot, and the
+output noise follows the gain, which took most of what the scaling had gained. The scaling was
+dropped (previous entry).
+
+Output common mode 46 mV low after the sinks were enlarged
+----------------------------------------------------------
+
+With the main sinks and their bias diode twice as wide and long (560/6.8 and 64.8/6.8 um), the
+output common mode fell to 554 mV at ss_cold and 565 mV at ss_hot, and the start-up bench never
+settled at ss_cold, ss_cold_bcs and ss_hot. The error amplifier's tail (3.4 um long) mirrors the
+sink line's diode, so a 6.8 um diode changed its current and the current that the common-mode
+sinks were given. Scaling the tail and the cmc diode with the sinks put the output common mode
+back at 590 to 607 mV, with 72.6 degrees of common-mode margin at worst, but gained only 0.1 dB
+of dynamic range, so the sinks stayed at 280/3.4 um and the CMFB kept its layout.
+
+THD of the 250 kHz mode toward -70 dBc
+--------------------------------------
+
+At ss_cold_bcs the 250 kHz mode read -63.12 dBc (793725d, extracted). The class-A stage there
+carries the signal and the 33 uA of DC current into each feedback resistor from 126 uA. Attempts
+on copies of the thd_250k bench at ss_cold_bcs, schematic, first with the scaled R2 of 8.2k:
+
+1. Class-A current 1.36 times (164 uA): -60.21 dBc. At the old 120 uA the lower R2 alone gave
+   -50.9 dBc.
+2. Class-A current 1.67 times (200 uA), paid for in the slow mode by running the tails at a
+   third of the fast mode's current instead of a half (the slow-mode degeneration shortened to
+   200 um of rsil to keep the cutoff): -65.58 dBc. At 1.82 times: -64.92 dBc.
+3. Class-A transistor 24 and 32 um wide at 200 uA: -67.26 and -68.52 dBc.
+
+With the first-cut R2 of 12k and the 200 uA, 32 um class-A stage, the same copy read
+-74.1 dBc. The circuit reads -73.99 dBc at ss_cold_bcs and -72.43 dBc at ss_hot, its worst corner,
+so the -70 dBc stretch row is met (``signoff sim`` on the extracted OTA and CMFB, uncommitted work
+on top of 793725d). The power at tt is 1.99 mW in the 1 MHz mode and 1.04 mW in the 250 kHz mode.

@@ -342,3 +342,122 @@ with the failing case of each worked through a run or by hand.
      - More of Metal2 held back for pin access, and one free site beside every cell.
      - Row ``seqgen_route`` (route DRC and antenna violations).
 
+
+Review of the built specification
+---------------------------------
+
+The landed circuit was read again once both configurations signed off, and its benches were run
+at single corners with the sequences running at full scale. The cases are listed as found. The
+fixes and the rework that they brought (B1 to B4 below) are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Eight channels at 100 mVpp, 5.5 MHz, 5 MHz sequences, 1 MHz mode: the third harmonic of
+       the 500 kHz baseband read -55.5 dBc at tt and -52.5 dBc at ss_cold_bcs, against -78 and
+       -73.5 dBc on the held-sequence rows.
+     - serious
+     - The sequences are not the cause: the same tone with the sequences held reads the same.
+       The class-A stage ran out of current at the band edge. It now carries 0.2 mA and is
+       twice as wide. Benches with the sequences running at full scale hold the specification's
+       THD limit in both modes.
+     - ``running_1m`` and ``running_250k`` (rows ``thd_running_1m`` and ``thd_running_250k``,
+       -60 dBc, every corner, stretch rows at -70 dBc); ``running_edge`` (``hd3_dbc`` at
+       500 kHz, stretch row); the model's cubic term from the running benches.
+   * - G2
+     - The recorded reason for missing 69 dB (pair current alone) does not hold: 1/f noise alone
+       is above what 69 dB leaves for the transistors.
+     - moderate
+     - Reason restated from the noise parts. Impedance scaling, device area and current tried
+       and recorded. None was kept, because each gained a few tenths of a dB at the cost of the
+       gain window, the slow mode's THD or the common-mode loop.
+     - ``noise`` bench at every corner (rows ``dynamic_range`` and ``dynamic_range_stretch``);
+       ``signoff/pending``.
+   * - G3
+     - THD of the 250 kHz mode is set by the class-A stage, -63.1 dBc at ss_cold_bcs.
+     - moderate
+     - Class-A current 0.2 mA, paid for by the slow mode's tail current, and a class-A
+       transistor twice as wide. Attempts toward -70 dBc recorded.
+     - ``thd_250k`` (rows ``thd_250k`` and ``thd_250k_stretch``), ``thd_250k_crossing``,
+       ``power_250k``.
+   * - G4
+     - The straight and cross switches of a channel are gated one inverter delay apart, and the
+       summing-node common mode jumps 58.6 mV pk-pk at each edge.
+     - minor
+     - Not changed here. The driver belongs to the drawn commutator cell, which is not drawn
+       yet.
+     - ``signoff/pending`` (``commutator-layout``).
+   * - G5
+     - The commutator array is specified as a drawn unit cell; it is neither drawn nor listed as
+       open.
+     - serious
+     - Listed as not built until the cell is drawn.
+     - ``signoff/pending`` (``commutator-layout``).
+   * - G6
+     - In a fresh clone ``make beam`` stops on a missing extracted netlist, and an empty
+       PDK_ROOT makes xschem exit without a message.
+     - minor
+     - ``beam`` and ``signoff`` depend on the extracted netlists. A ``kit`` target checks the
+       kit's files before any build and names the first one missing.
+     - ``tests/test_makefile.py``.
+   * - G7
+     - The bank switch's comment says a few ohm; a 10/0.13 um NMOS at 0.32 V is about 130 ohm, a
+       zero near 3.4 MHz with the bank.
+     - minor
+     - The switch is 40 um (about 33 ohm), a zero near 13 MHz with the 180 pF bank, and the
+       comment says so.
+     - ``loop_250k`` (row ``pm_dm_250k``), ``response`` (``cutoff_250k``, ``q_250k``).
+   * - G8
+     - The model's noise is white, while the circuit's has a 1/f corner near 30 kHz.
+     - minor
+     - A 1/f term per mode, fitted with the white term so that the integrated noise matches
+       from 1 kHz to 30 kHz and from 1 kHz to 1 MHz.
+     - ``model`` bench (``noise_low_uv`` against ``model_noise_low_uv``, row
+       ``model_noise_low``); ``tests/test_model.py``.
+
+The rework changed the plan's budgets in the places below, and each change was checked against the
+same kind of failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - R1 and R2 at two thirds (with C1 and the bank at 1.5 times) for a third less resistor
+       noise: the 500 ohm source and the switches, which do not scale, become a larger share of
+       R1, and the gain fell to 1.415 at ss_cold_bcs. Raising the gain to hold 1.45 there costs
+       as much noise as the scaling saves, and the lower R2 loads the class-A stage.
+     - serious
+     - Not kept: R1, R2 and the bank stay at their first-cut values (design notes).
+     - Rows ``gain_1m`` and ``gain_250k`` at every corner; ``noise`` bench.
+   * - B2
+     - A class-A stage of 0.2 mA with a 32 um transistor lowers the 1 MHz mode's Q at the same
+       C1 (0.67 to 0.55 at tt), and the model's fitted Q falls under its 0.6 floor.
+     - serious
+     - C1 base retuned (units of 50 by 64 um), at a cost of about 0.1 dB of dynamic range.
+     - Rows ``model_q_1m``, ``beam_typical`` and ``beam``; ``response`` (``q_1m``).
+   * - B3
+     - A 0.2 mA class-A stage in both modes takes the 250 kHz mode over 1.2 mW at tt.
+     - serious
+     - The slow mode's tails run at a third of the fast mode's current instead of a half, and
+       the slow-mode degeneration was shortened to keep the cutoff.
+     - ``power_250k``; ``response`` (``cutoff_250k``, ``q_250k``); ``loop_250k``;
+       ``offset_250k``.
+   * - B4
+     - Larger main sinks and sink diode (6.8 um) change the ratio to the error amplifier's
+       3.4 um tail, which mirrors the same line, and the output common mode fell 46 mV.
+     - serious
+     - Sinks kept at their old size.
+     - ``startup`` (30 mV window, every corner); ``headroom`` (``output_cm_mv``).

@@ -8,15 +8,15 @@ set size(invp) {1 0.13 1}
 set size(sink) {280 3.4 56}
 set size(cm)   {84 2.1 12}
 set size(casc) {80 0.5 16}
-set size(amp)  {16 1 2}
+set size(amp)  {32 1 4}
 set size(invn) {0.5 0.13 1}
 
 # resistors: width, length (um)
-set size(rs) {1 220}
+set size(rs) {1 200}
 set size(rz) {1 128.6}
 
 # Miller capacitor units: width, length (um), count a side
-set size(cc) {50 43 14}
+set size(cc) {50 41.5 14}
 
 # longest pair row, outer dummy to outer dummy (um)
 set row_max 300

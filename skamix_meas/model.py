@@ -2,7 +2,7 @@
 
 Run as `python3 -m skamix_meas.model` from the project root, as signoff's command bench `model`, with
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. The block runs are the project's own decks
-(response, noise, thd_1m, thd_250k, beam) with their includes pointed at this corner's netlists,
+(response, noise, running_1m, running_250k, beam) with their includes pointed at this corner's netlists,
 each in a folder of its own under SIGNOFF_DIR.
 """
 
@@ -18,15 +18,15 @@ import numpy as np
 from .errors import MeasurementError
 from .ngspice import read_table
 from .noise import integrate
-from .post import baseband
+from .post import RUNNING_TONE_HZ, baseband, running, running_start
 from .response import biquad, cutoff
 from .spectrum import phasor_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 MODES = {"1m": 1, "250k": 0}
 NOISE_BAND = (1e3, 1e6)
-THD_TONE_HZ = 100e3
-THD_WINDOW = (20e-6, 40e-6)
+LOW_BAND = (1e3, 30e3)
+FLICKER_HZ = 1e3
 BEAM_WINDOW = (2e-6, 6e-6)
 INCLUDES = {"../netlist/skamix.spice": "netlist", "fixture.spice": "fixture", "dut.spice": "dut"}
 
@@ -125,22 +125,81 @@ def fit_response(frequency, transfer, channels=8):
     return gain / channels, natural, quality, corner
 
 
-def noise_density(total_rms, sources_rms, natural, quality, band=NOISE_BAND):
-    """Low-frequency output density en whose biquad-shaped share adds to sources_rms to give total_rms."""
-    if not total_rms > sources_rms >= 0:
+def shaped_power(frequency, natural, quality, band, exponent=0):
+    """Power over band of a unit density at low frequency, falling as (FLICKER_HZ / f)^exponent, through the biquad.
+
+    It is integrated on the given frequency points, those of the spectra that it is fitted to, so that
+    the model and the transistors read the same on the same analysis.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = butterworth_power(frequency, natural, quality) * (FLICKER_HZ / frequency) ** exponent
+    return integrate(frequency, np.sqrt(power), *band) ** 2
+
+
+def band_power(spectra, band):
+    """Power over band of (frequency, density) spectra, averaged over them (the two frozen switch states)."""
+    if not spectra:
+        raise MeasurementError("noise: no spectrum")
+    return sum(integrate(frequency, density, *band) ** 2 for frequency, density in spectra) / len(spectra)
+
+
+def fit_noise(transistors, sources, natural, quality, bands=(LOW_BAND, NOISE_BAND)):
+    """(en, ef): white density and 1/f density at FLICKER_HZ of one mode, at the output at low frequency.
+
+    Both are shaped by the biquad and added to the sources' own noise through the model, so that the
+    model's power equals the transistors' over both bands. transistors and sources are lists of
+    (frequency, density) spectra, one for each switch state.
+    """
+    excess = [band_power(transistors, band) - band_power(sources, band) for band in bands]
+    if not excess[-1] > 0:
         raise MeasurementError(
-            f"noise: the transistors' total ({total_rms:g} V) must exceed the sources' own share ({sources_rms:g} V)")
-    frequency = np.geomspace(band[0], band[1], 2001)
-    shaped = integrate(frequency, np.sqrt(butterworth_power(frequency, natural, quality)), *band)
-    return math.sqrt(total_rms ** 2 - sources_rms ** 2) / shaped
+            f"noise: the transistors' total over {bands[-1][0]:g} to {bands[-1][1]:g} Hz must exceed the sources' "
+            f"own share ({math.sqrt(band_power(transistors, bands[-1])):g} V against "
+            f"{math.sqrt(band_power(sources, bands[-1])):g} V)")
+    frequency = transistors[0][0]
+    shapes = np.array([[shaped_power(frequency, natural, quality, band, exponent) for exponent in (0, 1)]
+                       for band in bands])
+    white, flicker = np.linalg.solve(shapes, excess)
+
+    # a spectrum flatter than white plus 1/f at low frequency gets no flicker term, and en is fitted over the wide band
+    if flicker < 0:
+        white, flicker = excess[-1] / shapes[-1, 0], 0.0
+    if white < 0:
+        raise MeasurementError(
+            f"noise: the transistors' spectrum falls faster than 1/f over {bands[0][0]:g} to {bands[-1][1]:g} Hz, "
+            "so no white density fits")
+    return math.sqrt(white), math.sqrt(flicker)
 
 
-def cubic(t, y, tone=THD_TONE_HZ, window=THD_WINDOW):
-    """(a3, hd3_dbc) of y = x - a3 x^3 from the fundamental and the third harmonic of a tone."""
-    (fundamental, _), (third, _) = phasor_fit(t, y, [tone, 3 * tone], *window)
+def corner_hz(white, flicker):
+    """Frequency at which the 1/f density meets the white one."""
+    if not white > 0:
+        raise MeasurementError(f"noise: no corner without a white density, got {white:g}")
+    return FLICKER_HZ * (flicker / white) ** 2
+
+
+def cubic(time, output, tone, start, stop):
+    """a3 of y = x - a3 x^3 from the fundamental and third-harmonic phasors of a tone over [start, stop].
+
+    The magnitude reproduces the third harmonic. The sign follows the harmonic's phase against the
+    fundamental's, positive for compression and negative for expansion.
+    """
+    (fundamental, phase), (third, third_phase) = phasor_fit(time, output, [tone, 3 * tone], start, stop)
     if fundamental <= 0:
         raise MeasurementError("cubic: no fundamental in the window")
-    return 4 * third / fundamental ** 3, 20 * math.log10(third / fundamental)
+    sign = 1 if math.cos(math.radians(third_phase - 3 * phase)) < 0 else -1
+
+    # the cubic also takes 3 a3 x^3 / 4 off the fundamental, so the amplitude of x is restored first
+    amplitude = fundamental + 3 * sign * third
+    return sign * 4 * third / amplitude ** 3
+
+
+def running_cubic(folder, mode):
+    """(a3, figures) of a running-sequence record: a3 over the window that post.running measures, and its figures."""
+    figures = running(folder, mode)
+    table = read_table(Path(folder) / "running.txt")
+    time = table["time"]
+    return cubic(time, table["v(outp)"] - table["v(outn)"], RUNNING_TONE_HZ, running_start(time, mode), time[-1]), figures
 
 
 def model_card(parameters, name="skamix_fit"):
@@ -149,7 +208,7 @@ def model_card(parameters, name="skamix_fit"):
     for mode, suffix in MODES.items():
         values = parameters[mode]
         fields += [f"G{suffix}={values['g']:.6g}", f"fn{suffix}={values['fn']:.6g}", f"Q{suffix}={values['q']:.6g}",
-                   f"en{suffix}={values['en']:.6g}", f"a3{suffix}={values['a3']:.6g}"]
+                   f"en{suffix}={values['en']:.6g}", f"ef{suffix}={values['ef']:.6g}", f"a3{suffix}={values['a3']:.6g}"]
     return f".model {name} skamix_va " + " ".join(fields) + "\n"
 
 
@@ -196,16 +255,16 @@ class Bench:
     def table(self, name, output):
         return read_table(self.folder / name / output)
 
-    def noise_rms(self, name):
-        totals = []
-        for state in (0, 1):
-            table = self.table(name, f"noise_{state}.txt")
-            totals.append(integrate(table["frequency"], table["onoise_spectrum"], *NOISE_BAND))
-        return math.sqrt((totals[0] ** 2 + totals[1] ** 2) / 2)
+    def spectra(self, name):
+        return [(table["frequency"], table["onoise_spectrum"])
+                for table in (self.table(name, f"noise_{state}.txt") for state in (0, 1))]
+
+    def noise_rms(self, name, band=NOISE_BAND):
+        return math.sqrt(band_power(self.spectra(name), band))
 
     def fit(self):
         self.simulate([("response", self.deck("response"), ["response_1.txt", "response_0.txt"])]
-                      + [(f"thd_{mode}", self.deck(f"thd_{mode}"), ["thd.txt"]) for mode in MODES]
+                      + [(f"running_{mode}", self.deck(f"running_{mode}"), ["running.txt"]) for mode in MODES]
                       + [(f"noise_{mode}", self.deck("noise", overrides={"fast": level}), NOISE_OUTPUTS)
                          for mode, level in MODES.items()]
                       + [("beam", self.deck("beam"), ["beam.txt"])])
@@ -213,17 +272,18 @@ class Bench:
         for mode, level in MODES.items():
             table = self.table("response", f"response_{level}.txt")
             g, fn, q, f3 = fit_response(table["frequency"], table["h"])
-            table = self.table(f"thd_{mode}", "thd.txt")
-            a3, hd3 = cubic(table["time"], table["v(outp)"] - table["v(outn)"])
-            parameters[mode] = {"g": g, "fn": fn, "q": q, "f3": f3, "en": 0.0, "a3": a3, "hd3": hd3}
+            a3, figures = running_cubic(self.folder / f"running_{mode}", mode)
+            parameters[mode] = {"g": g, "fn": fn, "q": q, "f3": f3, "en": 0.0, "ef": 0.0, "a3": a3,
+                                "hd3": figures["hd3_dbc"], "thd": figures["thd_dbc"]}
 
-        # the model's inputs carry the 500 ohm sources' own noise, so en takes only the rest
+        # the model's inputs carry the 500 ohm sources' own noise, so en and ef take only the rest
         self.write_card(parameters)
         self.simulate([(f"model_sources_{mode}", self.deck("noise", model=True, overrides={"fast": level}),
                         NOISE_OUTPUTS) for mode, level in MODES.items()])
         for mode, values in parameters.items():
-            total, sources = self.noise_rms(f"noise_{mode}"), self.noise_rms(f"model_sources_{mode}")
-            values.update(noise=total, en=noise_density(total, sources, values["fn"], values["q"]))
+            en, ef = fit_noise(self.spectra(f"noise_{mode}"), self.spectra(f"model_sources_{mode}"),
+                               values["fn"], values["q"])
+            values.update(en=en, ef=ef)
         self.write_card(parameters)
         return parameters
 
@@ -232,18 +292,32 @@ class Bench:
             "* skamix_fit: model parameters fitted at this corner by skamix_meas.model\n" + model_card(parameters))
 
     def compare(self, parameters):
-        self.simulate([("noise_model", self.deck("noise", model=True), NOISE_OUTPUTS),
-                       ("beam_model", self.deck("beam", model=True), ["beam.txt"])])
+        self.simulate([(f"noise_model_{mode}", self.deck("noise", model=True, overrides={"fast": level}), NOISE_OUTPUTS)
+                       for mode, level in MODES.items()]
+                      + [(f"running_model_{mode}", self.deck(f"running_{mode}", model=True), ["running.txt"])
+                         for mode in MODES]
+                      + [("beam_model", self.deck("beam", model=True), ["beam.txt"])])
         transistors, _ = baseband(self.folder / "beam" / "beam.txt", *BEAM_WINDOW)
         model, _ = baseband(self.folder / "beam_model" / "beam.txt", *BEAM_WINDOW)
         figures = {"amplitude_error_db": amplitude_error_db(model, transistors),
                    "transistor_mv": transistors * 1e3, "model_mv": model * 1e3}
         for mode, values in parameters.items():
             figures.update({f"g_{mode}": values["g"], f"f3_{mode}_khz": biquad_cutoff(values["fn"], values["q"]) / 1e3,
-                            f"q_{mode}": values["q"], f"en_{mode}_nv": values["en"] * 1e9, f"a3_{mode}": values["a3"],
+                            f"q_{mode}": values["q"], f"en_{mode}_nv": values["en"] * 1e9,
+                            f"ef_{mode}_nv": values["ef"] * 1e9,
+                            f"fc_{mode}_khz": corner_hz(values["en"], values["ef"]) / 1e3, f"a3_{mode}": values["a3"],
                             f"hd3_{mode}_dbc": values["hd3"]})
-        figures["noise_uv"] = parameters["1m"]["noise"] * 1e6
-        figures["model_noise_uv"] = self.noise_rms("noise_model") * 1e6
+
+        # noise: the 1 MHz mode keeps its unsuffixed names
+        for mode in MODES:
+            suffix = "" if mode == "1m" else f"_{mode}"
+            for label, band in (("noise", NOISE_BAND), ("noise_low", LOW_BAND)):
+                figures[f"{label}{suffix}_uv"] = self.noise_rms(f"noise_{mode}", band) * 1e6
+                figures[f"model_{label}{suffix}_uv"] = self.noise_rms(f"noise_model_{mode}", band) * 1e6
+
+        for mode, values in parameters.items():
+            figures[f"running_thd_{mode}_dbc"] = values["thd"]
+            figures[f"model_running_thd_{mode}_dbc"] = running(self.folder / f"running_model_{mode}", mode)["thd_dbc"]
         figures["transistor_cpu_s"] = self.cpu["beam"]
         figures["model_cpu_s"] = self.cpu["beam_model"]
         return figures

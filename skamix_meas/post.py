@@ -88,6 +88,56 @@ def thd(folder):
     return {"thd_dbc": thd_dbc(table["time"], difference, 100e3, 20e-6, 2)}
 
 
+RUNNING_TONE_HZ = 100e3
+
+# settles measured at ss_hot, the slowest corner, where the window's THD stops moving
+RUNNING_SETTLE_S = {"1m": 6e-6, "250k": 14e-6}
+
+
+def running_start(time, mode):
+    """Start of the last whole baseband period of a running record, which must begin after the mode's settle."""
+    if mode not in RUNNING_SETTLE_S:
+        raise MeasurementError(f"running: no mode {mode!r}, expected one of {', '.join(RUNNING_SETTLE_S)}")
+    start = time[-1] - 1 / RUNNING_TONE_HZ
+    if start < RUNNING_SETTLE_S[mode] * (1 - 1e-9):
+        raise MeasurementError(f"running: the record ends at {time[-1]:g} s, before the settle of "
+                               f"{RUNNING_SETTLE_S[mode]:g} s and one period")
+    return start
+
+
+def running(folder, mode):
+    """THD of the 100 kHz baseband over the last whole period of the record, after the mode's settle."""
+    table = read_table(folder / "running.txt")
+    time, difference = table["time"], table["v(outp)"] - table["v(outn)"]
+    start = running_start(time, mode)
+    figures = {"thd_dbc": thd_dbc(time, difference, RUNNING_TONE_HZ, start, 1, points_per_period=4096),
+               "hd3_dbc": thd_dbc(time, difference, RUNNING_TONE_HZ, start, 1, [3], points_per_period=4096)}
+    ((amplitude, _),) = phasor_fit(time, difference, [RUNNING_TONE_HZ], start, time[-1])
+    figures["baseband_mv"] = amplitude * 1e3
+    return figures
+
+
+EDGE_SETTLE_S = 6e-6
+EDGE_PERIODS = 2
+
+
+def running_edge(folder):
+    """Third harmonic of the 500 kHz baseband at the band edge over the record's last two periods.
+
+    Only the third harmonic is read: the sequences' own even harmonics put mixing products of the
+    input on the other multiples of 500 kHz (4.5 MHz is 10 MHz less 5.5 MHz), which no distortion makes.
+    """
+    table = read_table(folder / "running.txt")
+    time, difference = table["time"], table["v(outp)"] - table["v(outn)"]
+    start = time[-1] - EDGE_PERIODS / BASEBAND_HZ
+    if start < EDGE_SETTLE_S * (1 - 1e-9):
+        raise MeasurementError(f"running_edge: the record ends at {time[-1]:g} s, before the settle of "
+                               f"{EDGE_SETTLE_S:g} s and {EDGE_PERIODS} periods")
+    ((amplitude, _),) = phasor_fit(time, difference, [BASEBAND_HZ], start, time[-1])
+    return {"hd3_dbc": thd_dbc(time, difference, BASEBAND_HZ, start, EDGE_PERIODS, [3], points_per_period=1024),
+            "baseband_mv": amplitude * 1e3}
+
+
 NOISE_LINE = re.compile(r"^onoise_total_(.+?)\s*=\s*(\S+)\s*$")
 
 
@@ -200,8 +250,10 @@ def matching(folder):
     return {"gain_spread_db": gain_spread, "phase_spread_deg": phase_spread}
 
 
-BENCHES = {"beam": beam, "phase": phase, "summation": summation, "thd": thd, "noise": noise, "loop": loop,
-           "startup": startup, "offset": offset, "power": power, "response": response, "matching": matching}
+BENCHES = {"beam": beam, "phase": phase, "summation": summation, "thd": thd,
+           "running_1m": lambda folder: running(folder, "1m"), "running_250k": lambda folder: running(folder, "250k"),
+           "running_edge": running_edge, "noise": noise, "loop": loop, "startup": startup, "offset": offset,
+           "power": power, "response": response, "matching": matching}
 
 
 def main(argv):

@@ -92,40 +92,141 @@ def test_fit_response_rejects_an_inverted_output():
         model.fit_response(*response(-8 * 1.57, 1.1e6, 0.66))
 
 
-def test_noise_density_reproduces_the_total():
-    en, fn, q = 120e-9, 1.1e6, 0.66
-    frequency = np.geomspace(1e3, 1e6, 3001)
-    shaped = model.integrate(frequency, en * np.sqrt(model.butterworth_power(frequency, fn, q)), 1e3, 1e6)
-    sources = 20e-6
-    total = math.hypot(shaped, sources)
-    assert model.noise_density(total, sources, fn, q) == pytest.approx(en, rel=1e-4)
-    assert model.noise_density(total, 0, fn, q) > en
+FREQUENCY = np.geomspace(1e3, 1e6, 121)
 
 
-def test_noise_density_fails_when_the_sources_exceed_the_total():
+def noise_spectrum(white, corner, natural=1.1e6, quality=0.66, sources=0.0, frequency=FREQUENCY):
+    power = model.butterworth_power(frequency, natural, quality)
+    return frequency, np.sqrt((white ** 2 * (1 + corner / frequency) + sources ** 2) * power)
+
+
+def test_fit_noise_recovers_white_density_and_corner():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    _, total = noise_spectrum(110e-9, 30e3, sources=40e-9)
+    en, ef = model.fit_noise([(frequency, total)], [(frequency, sources)], 1.1e6, 0.66)
+    assert en == pytest.approx(110e-9, rel=1e-3)
+    assert ef == pytest.approx(110e-9 * math.sqrt(30), rel=1e-3)
+    assert model.corner_hz(en, ef) == pytest.approx(30e3, rel=2e-3)
+
+
+def test_fit_noise_matches_the_power_below_30_khz_and_over_the_band():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    _, total = noise_spectrum(110e-9, 30e3, sources=40e-9)
+    en, ef = model.fit_noise([(frequency, total)], [(frequency, sources)], 1.1e6, 0.66)
+    fine = np.geomspace(1e3, 1e6, 4001)
+    power = model.butterworth_power(fine, 1.1e6, 0.66)
+    fitted = np.sqrt((en ** 2 + ef ** 2 * 1e3 / fine + (40e-9) ** 2) * power)
+    for band in (model.LOW_BAND, model.NOISE_BAND):
+        assert model.integrate(fine, fitted, *band) == pytest.approx(model.integrate(frequency, total, *band), rel=1e-3)
+
+
+def test_fit_noise_averages_the_switch_states_in_power():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    low = noise_spectrum(110e-9 * math.sqrt(0.5), 30e3, sources=40e-9)
+    high = noise_spectrum(110e-9 * math.sqrt(1.5), 30e3, sources=40e-9)
+    for states in ([low, high], [high, low]):
+        en, ef = model.fit_noise(states, [(frequency, sources)] * 2, 1.1e6, 0.66)
+        assert en == pytest.approx(110e-9, rel=1e-3)
+        assert ef == pytest.approx(110e-9 * math.sqrt(30), rel=1e-3)
+
+
+def test_fit_noise_of_a_white_spectrum_has_no_flicker_term():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    _, total = noise_spectrum(110e-9, 0, sources=40e-9)
+    en, ef = model.fit_noise([(frequency, total)], [(frequency, sources)], 1.1e6, 0.66)
+    assert en == pytest.approx(110e-9, rel=1e-3)
+    assert ef < 2e-9
+
+
+def test_fit_noise_fails_when_the_sources_exceed_the_total():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    _, total = noise_spectrum(110e-9, 30e3, sources=40e-9)
+    with pytest.raises(MeasurementError, match="exceed"):
+        model.fit_noise([(frequency, sources)], [(frequency, total)], 1.1e6, 0.66)
+
+
+def test_fit_noise_fails_on_a_spectrum_steeper_than_flicker():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    power = model.butterworth_power(frequency, 1.1e6, 0.66)
+    total = np.sqrt((1e-6 ** 2 * (1e3 / frequency) ** 3 + 10e-9 ** 2 + 40e-9 ** 2) * power)
+    with pytest.raises(MeasurementError, match="faster than 1/f"):
+        model.fit_noise([(frequency, total)], [(frequency, sources)], 1.1e6, 0.66)
+
+
+def test_fit_noise_fails_on_a_short_or_garbled_spectrum():
+    frequency, sources = noise_spectrum(0, 0, sources=40e-9)
+    _, total = noise_spectrum(110e-9, 30e3, sources=40e-9)
+    short = frequency < 500e3
     with pytest.raises(MeasurementError):
-        model.noise_density(50e-6, 60e-6, 1e6, 0.7)
+        model.fit_noise([(frequency[short], total[short])], [(frequency, sources)], 1.1e6, 0.66)
+    with pytest.raises(MeasurementError):
+        model.fit_noise([(frequency, np.where(frequency > 1e4, np.nan, total))], [(frequency, sources)], 1.1e6, 0.66)
+    with pytest.raises(MeasurementError):
+        model.fit_noise([], [(frequency, sources)], 1.1e6, 0.66)
 
 
-def test_cubic_recovers_a_compressive_coefficient():
-    time = np.linspace(0, 40e-6, 40001)
-    x = 0.4 * np.cos(2 * np.pi * 100e3 * time)
-    a3, hd3 = model.cubic(time, x - 0.02 * x ** 3)
-    assert a3 == pytest.approx(0.02, rel=0.01)
-    assert hd3 == pytest.approx(20 * math.log10(0.02 * 0.4 ** 2 / 4), abs=0.05)
+def test_corner_needs_a_white_density():
+    with pytest.raises(MeasurementError):
+        model.corner_hz(0.0, 600e-9)
+
+
+def distorted(time, a3, phase_deg=70.0, amplitude=0.4):
+    x = amplitude * np.cos(2 * np.pi * 100e3 * time + np.radians(phase_deg))
+    return x - a3 * x ** 3
+
+
+def test_cubic_recovers_a_compressive_or_an_expanding_coefficient():
+    time = np.linspace(0, 22e-6, 22001)
+    for a3 in (0.02, -0.02, 0.004):
+        for phase in (0.0, 70.0):
+            assert model.cubic(time, distorted(time, a3, phase), 100e3, 12e-6, 22e-6) == pytest.approx(a3, rel=1e-3)
 
 
 def test_cubic_of_a_clean_tone_is_small():
-    time = np.linspace(0, 40e-6, 40001)
-    a3, _ = model.cubic(time, 0.4 * np.cos(2 * np.pi * 100e3 * time))
-    assert a3 < 1e-6
+    time = np.linspace(0, 22e-6, 22001)
+    assert abs(model.cubic(time, distorted(time, 0.0), 100e3, 12e-6, 22e-6)) < 1e-6
+
+
+def test_cubic_needs_the_window_in_the_record():
+    time = np.linspace(0, 22e-6, 22001)
+    with pytest.raises(MeasurementError):
+        model.cubic(time, distorted(time, 0.02), 100e3, 12e-6, 30e-6)
+
+
+def write_running(folder, time, difference):
+    folder.mkdir(exist_ok=True)
+    lines = ["time v(outp) v(outn)"] + [f"{t:.12e} {0.6 + d / 2:.12e} {0.6 - d / 2:.12e}" for t, d in zip(time, difference)]
+    (folder / "running.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_running_cubic_reads_the_last_period_under_the_mixing_ripple(tmp_path):
+    time = np.linspace(0, 24e-6, 48001)
+    ripple = 0.03 * np.cos(2 * np.pi * 10.1e6 * time)
+    early, late = distorted(time, 0.05) + ripple, distorted(time, -0.01) + ripple
+    write_running(tmp_path, time, np.where(time < 14e-6, early, late))
+    a3, figures = model.running_cubic(tmp_path, "250k")
+    assert a3 == pytest.approx(-0.01, rel=2e-3)
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.01 * 0.4 ** 2 / 4), abs=0.05)
+    write_running(tmp_path, time, np.where(time < 14e-6, late, early))
+    assert model.running_cubic(tmp_path, "250k")[0] == pytest.approx(0.05, rel=2e-3)
+
+
+def test_running_cubic_fails_on_a_short_or_missing_record(tmp_path):
+    time = np.linspace(0, 15e-6, 30001)
+    write_running(tmp_path / "short", time, distorted(time, 0.02))
+    with pytest.raises(MeasurementError):
+        model.running_cubic(tmp_path / "short", "1m")
+    with pytest.raises(MeasurementError, match="no such file"):
+        model.running_cubic(tmp_path / "missing", "1m")
 
 
 def test_model_card_names_both_modes():
-    values = {"g": 1.57, "fn": 1.1e6, "q": 0.66, "en": 1.1e-7, "a3": 0.003}
-    card = model.model_card({"1m": values, "250k": dict(values, fn=2.7e5)})
+    values = {"g": 1.57, "fn": 1.1e6, "q": 0.66, "en": 1.1e-7, "ef": 6e-7, "a3": 0.003}
+    card = model.model_card({"1m": values, "250k": dict(values, fn=2.7e5, ef=1.5e-6, a3=-0.002)})
     assert card.startswith(".model skamix_fit skamix_va ")
     assert "fn1=1.1e+06" in card and "fn0=270000" in card and "G0=1.57" in card
+    assert "ef1=6e-07" in card and "ef0=1.5e-06" in card
+    assert "a31=0.003" in card and "a30=-0.002" in card
 
 
 # the 0.3 dB row
@@ -158,6 +259,14 @@ def test_main_needs_the_signoff_folders(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["model"]) == 2
+
+
+def test_bench_noise_needs_both_switch_states(tmp_path):
+    folder = tmp_path / "noise_1m"
+    folder.mkdir()
+    (folder / "noise_1.txt").write_text("frequency onoise_spectrum\n1e3 1e-7\n1e6 1e-7\n")
+    with pytest.raises(MeasurementError, match="noise_0.txt"):
+        model.Bench(tmp_path, None, None).spectra("noise_1m")
 
 
 def test_bench_runs_every_deck_in_its_own_folder_and_raises_the_first_failure(tmp_path):

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -5,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CARD = ".model skamix_fit skamix_va G1=1.5 fn1=1e6 Q1=0.7 en1=100n a31=0.5 G0=1.6 fn0=250k Q0=0.6 en0=200n a30=0"
+CARD = (".model skamix_fit skamix_va G1=1.5 fn1=1e6 Q1=0.7 en1=100n ef1=300n a31=0.5"
+        " G0=1.6 fn0=250k Q0=0.6 en0=200n ef0=500n a30=-0.5")
 
 
 @pytest.fixture(scope="module")
@@ -72,10 +74,24 @@ def test_a_low_sequence_inverts_the_channel(osdi, tmp_path):
     assert values["sign"] < 0
 
 
-def test_output_noise_density_at_low_frequency(osdi, tmp_path):
-    control = "noise v(outp,outn) vp dec 1 100 1k\nsetplot noise1\nlet density = onoise_spectrum[0]\nprint density"
-    values = simulate(osdi, tmp_path, 1.2, 1.2, control)
-    assert values["density"] == pytest.approx(100e-9, rel=1e-3)
+NOISE = """noise v(outp,outn) vp dec 1 100 10k
+setplot noise1
+let low = onoise_spectrum[0]
+let mid = onoise_spectrum[1]
+let high = onoise_spectrum[2]
+print low mid high"""
+
+
+def test_output_noise_is_white_plus_flicker_in_the_fast_mode(osdi, tmp_path):
+    values = simulate(osdi, tmp_path, 1.2, 1.2, NOISE)
+    assert values["mid"] == pytest.approx(math.sqrt(100e-9 ** 2 + 300e-9 ** 2), rel=1e-3)
+    assert values["high"] == pytest.approx(math.sqrt(100e-9 ** 2 + 300e-9 ** 2 / 10), rel=1e-3)
+
+
+def test_the_slow_mode_takes_its_own_noise(osdi, tmp_path):
+    values = simulate(osdi, tmp_path, 0, 1.2, NOISE)
+    assert values["low"] == pytest.approx(math.sqrt(200e-9 ** 2 + 500e-9 ** 2 * 10), rel=1e-3)
+    assert values["mid"] == pytest.approx(math.sqrt(200e-9 ** 2 + 500e-9 ** 2), rel=1e-3)
 
 
 def test_third_order_compression_at_a_large_input(osdi, tmp_path):
@@ -84,3 +100,9 @@ def test_third_order_compression_at_a_large_input(osdi, tmp_path):
     y = 1.5 * 0.2
     assert values["out"] == pytest.approx(y - 0.5 * y ** 3, rel=1e-4)
     assert values["mid"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_a_negative_cubic_expands(osdi, tmp_path):
+    values = simulate(osdi, tmp_path, 0, 1.2, "op\nlet out = v(outp)-v(outn)\nprint out", dc=0.2)
+    y = 1.6 * 0.2
+    assert values["out"] == pytest.approx(y + 0.5 * y ** 3, rel=1e-4)

@@ -197,6 +197,70 @@ def test_noise_shares_need_the_file(tmp_path):
         post.noise_shares(tmp_path / "empty.txt")
 
 
+def running_record(time, third_dbc, second_dbc=-90.0):
+    signal = tone(time, 0.4, -90, 100e3) + tone(time, 0.4 * 10 ** (third_dbc / 20), 30, 300e3)
+    signal += tone(time, 0.4 * 10 ** (second_dbc / 20), 0, 200e3) + tone(time, 0.03, 0, 10.1e6)
+    return signal
+
+
+def test_running_reads_harmonics_under_the_mixing_ripple(tmp_path):
+    time = np.linspace(0, 24e-6, 96001)
+    write_outputs(tmp_path / "running.txt", time, running_record(time, -70.0))
+    figures = post.running(tmp_path, "250k")
+    assert figures["hd3_dbc"] == pytest.approx(-70.0, abs=0.05)
+    assert figures["thd_dbc"] == pytest.approx(10 * math.log10(10 ** -7 + 10 ** -9), abs=0.05)
+    assert figures["baseband_mv"] == pytest.approx(400, abs=0.1)
+
+
+def test_running_takes_the_last_period(tmp_path):
+    time = np.linspace(0, 16e-6, 64001)
+    early = running_record(time, -50.0)
+    late = running_record(time, -75.0)
+    write_outputs(tmp_path / "running.txt", time, np.where(time < 6e-6, early, late))
+    assert post.running(tmp_path, "1m")["hd3_dbc"] == pytest.approx(-75.0, abs=0.05)
+    write_outputs(tmp_path / "running.txt", time, np.where(time < 6e-6, late, early))
+    assert post.running(tmp_path, "1m")["hd3_dbc"] == pytest.approx(-50.0, abs=0.05)
+
+
+def test_running_record_shorter_than_the_settle_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 80001)
+    write_outputs(tmp_path / "running.txt", time, running_record(time, -70.0))
+    assert post.running(tmp_path, "1m")["hd3_dbc"] == pytest.approx(-70.0, abs=0.05)
+    with pytest.raises(MeasurementError, match="settle"):
+        post.running(tmp_path, "250k")
+    with pytest.raises(MeasurementError, match="mode"):
+        post.running(tmp_path, "2m")
+
+
+def edge_record(time, third_dbc, fourth_dbc=-70.0):
+    signal = tone(time, 0.4, -90, 500e3) + tone(time, 0.4 * 10 ** (third_dbc / 20), 30, 1.5e6)
+    return signal + tone(time, 0.4 * 10 ** (fourth_dbc / 20), 0, 4.5e6) + tone(time, 0.03, 0, 10.5e6)
+
+
+def test_running_edge_reads_the_third_harmonic_alone(tmp_path):
+    time = np.linspace(0, 10e-6, 40001)
+    write_outputs(tmp_path / "running.txt", time, edge_record(time, -62.0))
+    figures = post.running_edge(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-62.0, abs=0.05)
+    assert figures["baseband_mv"] == pytest.approx(400, abs=0.1)
+
+
+def test_running_edge_takes_the_last_two_periods(tmp_path):
+    time = np.linspace(0, 10e-6, 40001)
+    early, late = edge_record(time, -45.0), edge_record(time, -65.0)
+    write_outputs(tmp_path / "running.txt", time, np.where(time < 6e-6, early, late))
+    assert post.running_edge(tmp_path)["hd3_dbc"] == pytest.approx(-65.0, abs=0.05)
+    write_outputs(tmp_path / "running.txt", time, np.where(time < 6e-6, late, early))
+    assert post.running_edge(tmp_path)["hd3_dbc"] == pytest.approx(-45.0, abs=0.05)
+
+
+def test_running_edge_record_too_short_fails(tmp_path):
+    time = np.linspace(0, 9e-6, 36001)
+    write_outputs(tmp_path / "running.txt", time, edge_record(time, -62.0))
+    with pytest.raises(MeasurementError):
+        post.running_edge(tmp_path)
+
+
 # command line
 
 def test_main_without_run_folder_fails(monkeypatch, capsys):

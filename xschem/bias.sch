@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {20 uA reference diode} -100 672 0 0 0.25 0.25 {}
-T {20 uA always} 260 672 0 0 0.25 0.25 {}
-T {20 uA more in the fast mode} 620 672 0 0 0.25 0.25 {}
-T {mode switch, halves the input
-stage and cmfb currents when low} 620 372 0 0 0.25 0.25 {}
+T {13 uA always} 260 672 0 0 0.25 0.25 {}
+T {27 uA more in the fast mode} 620 672 0 0 0.25 0.25 {}
+T {mode switch, cuts the input stage
+and cmfb currents to a third when low;
+the slow mode's power goes to the
+class-A stage} 620 372 0 0 0.25 0.25 {}
 T {tail line diode, 1:8 to the tails} 260 72 0 0 0.25 0.25 {}
 T {source line diode, 1:2 to the
 folded-cascode sources} 1340 72 0 0 0.25 0.25 {}
@@ -26,7 +28,7 @@ T {short diode tracks the cascode,
 vbnc near 0.55 V, fa sits about
 0.2 V above vss} 2420 672 0 0 0.25 0.25 {}
 T {output load line, 4 um like the
-loads, 1:6, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
+loads, 1:10, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
 T {20 uA in both modes} 2780 672 0 0 0.25 0.25 {}
 T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 600 -60 600 {lab=ibias}
@@ -136,24 +138,24 @@ C {devices/lab_pin.sym} 20 550 2 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 650 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=nma
 l=2u
-w=4u
+w=2.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=0.884p ad=0.884p ps=5.88u pd=5.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l4 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l5 sig_type=std_logic lab=vbpt}
 C {devices/lab_pin.sym} 380 650 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=nmb
 l=2u
-w=4u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=1.836p ad=1.836p ps=11.48u pd=11.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 660 600 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 740 550 2 0 {name=l8 sig_type=std_logic lab=pb}
@@ -269,12 +271,12 @@ C {devices/lab_pin.sym} 1820 550 2 0 {name=l36 sig_type=std_logic lab=nskd}
 C {devices/lab_pin.sym} 1820 650 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=pnc
 l=4u
-w=80u
-ng=10
+w=48u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=17.6p ad=15.2p ps=100.4u pd=83.8u
+as=11.52p ad=9.12p ps=66.88u pd=50.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 0 0 0 {name=l38 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2540 50 2 0 {name=l39 sig_type=std_logic lab=vbnc}
@@ -305,12 +307,12 @@ C {devices/lab_pin.sym} 2900 550 2 0 {name=l45 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 650 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=po
 l=4u
-w=240u
-ng=30
+w=144u
+ng=18
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=48p ad=45.6p ps=268u pd=251.4u
+as=29.76p ad=27.36p ps=167.44u pd=150.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpo}

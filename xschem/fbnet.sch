@@ -9,8 +9,9 @@ band} 260 72 0 0 0.25 0.25 {}
 T {C1 base, two plates reversed for
 symmetry, the ota input adds the
 rest} 980 72 0 0 0.25 0.25 {}
-T {bank switch at 0.32 V, a few ohm
-against 180 pF} 260 672 0 0 0.25 0.25 {}
+T {bank switch, about 33 ohm on at
+0.32 V; with the 180 pF bank its
+zero sits near 13 MHz} 260 672 0 0 0.25 0.25 {}
 T {slow-mode bank, moves p by four} 980 372 0 0 0.25 0.25 {}
 T {parks the idle bank at vss in the
 fast mode, so no plate floats} 980 672 0 0 0.25 0.25 {}
@@ -103,7 +104,7 @@ C {devices/lab_pin.sym} 360 350 0 0 {name=l10 sig_type=std_logic lab=sump}
 C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=c1a
 model=cap_cmim
 w=50e-6
-l=50e-6
+l=64e-6
 m=5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -50 0 0 {name=l11 sig_type=std_logic lab=sump}
@@ -111,19 +112,19 @@ C {devices/lab_pin.sym} 1080 50 0 0 {name=l12 sig_type=std_logic lab=sumn}
 C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=c1b
 model=cap_cmim
 w=50e-6
-l=50e-6
+l=64e-6
 m=5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -50 0 0 {name=l13 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1440 50 0 0 {name=l14 sig_type=std_logic lab=sump}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=swp
 l=0.13u
-w=10u
-ng=2
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l15 sig_type=std_logic lab=modeb}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l16 sig_type=std_logic lab=sump}
@@ -131,12 +132,12 @@ C {devices/lab_pin.sym} 380 650 2 0 {name=l17 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 460 600 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 1 {name=swn
 l=0.13u
-w=10u
-ng=2
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=3.4p ad=1.9p ps=21.36u pd=10.76u
+as=9.1p ad=7.6p ps=53.64u pd=43.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 780 600 2 0 {name=l19 sig_type=std_logic lab=modeb}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l20 sig_type=std_logic lab=sumn}

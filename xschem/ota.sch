@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {mode inverter, static} -100 72 0 0 0.25 0.25 {}
-T {0.33 mA split tail, low overdrive
-for 0.2 V headroom, large area for
-1/f} 260 72 0 0 0.25 0.25 {}
+T {0.32 mA split tail (0.1 mA slow),
+low overdrive for 0.2 V headroom,
+large area for 1/f} 260 72 0 0 0.25 0.25 {}
 T {weak inversion for gm 4 mS, bulk
 at source, area for 1/f noise} 260 372 0 0 0.25 0.25 {}
-T {1.5k slow-mode degeneration, Gm a
-quarter of the fast mode} 980 972 0 0 0.25 0.25 {}
+T {1.4k slow-mode degeneration, Gm a
+quarter of the fast mode at the
+slow mode's third of the tail current} 980 972 0 0 0.25 0.25 {}
 T {shorts the degeneration in the
 fast mode, about 50 ohm} 980 72 0 0 0.25 0.25 {}
 T {0.25 mA sink, 950 um2, wide for a
@@ -23,14 +24,16 @@ T {nmos cascode, 80 uA, wide so it
 stays saturated on the low oa of ff, 105 C} 1340 672 0 0 0.25 0.25 {}
 T {80 uA source, 0.3 V overdrive, 720
 um2, no cascode for room at 1.08 V} 1340 72 0 0 0.25 0.25 {}
-T {class-A stage, 16 um keeps oa above
-sink and cascode at ff, 105 C} 2420 972 0 0 0.25 0.25 {}
-T {0.13 mA load, wide for 0.8 V out at
+T {class-A stage, 32 um at 0.2 mA keeps
+oa above sink and cascode at ff, 105 C} 2420 972 0 0 0.25 0.25 {}
+T {0.2 mA load, wide for 0.8 V out at
 1.08 V, 4 um long for a flat, linear
-current; same length as its bias diode} 2420 72 0 0 0.25 0.25 {}
+current; same length as its bias diode.
+The current sets THD at the band edge
+and in the slow mode} 2420 72 0 0 0.25 0.25 {}
 T {900 ohm nulling resistor, zero on
 the output pole} 2060 372 0 0 0.25 0.25 {}
-T {45 pF miller, sets the loop
+T {43.6 pF miller, sets the loop
 crossover with the input stage gm} 2060 672 0 0 0.25 0.25 {}
 N -20 0 -60 0 {lab=mode}
 N 20 30 20 50 {lab=modeb}
@@ -205,7 +208,7 @@ C {devices/lab_pin.sym} 700 350 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 700 250 0 0 {name=l18 sig_type=std_logic lab=sb}
 C {sg13g2_pr/rsil.sym} 1080 900 0 0 {name=rs
 w=1e-6
-l=220e-6
+l=200e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -326,24 +329,24 @@ C {devices/lab_pin.sym} 1780 50 0 0 {name=l49 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1780 -50 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 900 0 0 {name=n2a
 l=1u
-w=16u
-ng=2
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2460 900 0 0 {name=l59 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 2540 850 2 0 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2540 950 2 0 {name=l61 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 900 0 1 {name=n2b
 l=1u
-w=16u
-ng=2
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.44p ad=3.04p ps=33.36u pd=16.76u
+as=8.48p ad=6.08p ps=50.12u pd=33.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2940 900 2 0 {name=l62 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2860 850 0 0 {name=l63 sig_type=std_logic lab=outn}
@@ -395,7 +398,7 @@ C {devices/lab_pin.sym} 3240 350 0 0 {name=l74 sig_type=std_logic lab=zb}
 C {sg13g2_pr/cap_cmim.sym} 2160 600 0 0 {name=cca
 model=cap_cmim
 w=50e-6
-l=43e-6
+l=41.5e-6
 m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 550 0 0 {name=l75 sig_type=std_logic lab=za}
@@ -403,7 +406,7 @@ C {devices/lab_pin.sym} 2160 650 0 0 {name=l76 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 3240 600 0 0 {name=ccb
 model=cap_cmim
 w=50e-6
-l=43e-6
+l=41.5e-6
 m=14
 spiceprefix=X}
 C {devices/lab_pin.sym} 3240 550 0 0 {name=l77 sig_type=std_logic lab=zb}

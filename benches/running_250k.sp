@@ -1,0 +1,15 @@
+* running_250k: 5.1 MHz at 100 mVpp on all eight channels, 5 MHz sequences running, 250 kHz mode
+.include ../netlist/skamix.spice
+.include fixture.spice
+.include dut.spice
+
+.param fast=0 fin=5.1meg a=25m
+.param amp0=a amp1=a amp2=a amp3=a amp4=a amp5=a amp6=a amp7=a
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 0.2n 24u 0 1n
+wrdata running.txt v(outp) v(outn)
+.endc

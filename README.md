@@ -91,11 +91,13 @@ Figures of `signoff run signoff/core.toml` at commit 12a2bdf (SIGNOFF PASS; the 
 
 ## Use
 
-Build the netlists, the layouts, their extracted netlists and the compiled model, then run the
-main job, the steered beam at the typical corner:
+The main job, the steered beam at the typical corner, builds what it simulates (the netlists, the
+layouts, their extracted netlists and the compiled model) and then runs:
 
-    make netlists layout extracted model
     make beam
+
+Every build first checks that `$PDK_ROOT` holds the kit's files that it reads, and names the first
+one missing (`make kit`).
 
 Run the tests of the measurement code, the model and the sequence generator's bench (what
 `.ci/run` calls before `signoff run`):
