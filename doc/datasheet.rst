@@ -7,8 +7,8 @@ and an rsil resistor R1 into a transmission-gate cross-over pair, which connects
 crossed to the summing nodes of one fully differential two-stage OTA as its sequence bit is 1 or
 0. The OTA, the feedback resistors R2 and the summing-node capacitor C1 form an active-Gm-RC
 biquad whose second pole is the OTA's own unity-gain frequency. The output is the low-pass of the
-sequence-weighted sum of the inputs, with a gain of R2/R1 (1.65 at tt, a little above pi/2) a
-channel, so eight in-phase 100 mVpp channels mixed by square waves reach about 0.84 Vpp.
+sequence-weighted sum of the inputs, with a gain of R2/R1 (about pi/2) a channel, so eight
+in-phase 100 mVpp channels mixed by square waves reach 0.8 Vpp.
 
 Every figure in this datasheet names the run that made it and its view. The circuit's figures
 come from ``signoff run signoff/skamix.toml`` with the OTA and CMFB extracted from their layouts
@@ -48,7 +48,7 @@ Blocks
    * - block
      - contents
    * - commutator (x8)
-     - R1 of 4.2 kohm rsil a side, four transmission gates at the summing nodes (NMOS 8/0.13 um,
+     - R1 of 6.9 kohm rsil a side, four transmission gates at the summing nodes (NMOS 8/0.13 um,
        160 ohm), two-inverter driver making seq and its complement
    * - ota
      - PMOS input pair 800/2 um on split tails of 0.32 mA (0.1 mA in the 250 kHz mode), rsil
@@ -60,8 +60,8 @@ Blocks
        diode loads (16/0.5 um), current output into the common-mode share (about 40 %) of the
        folded-cascode sinks
    * - fbnet
-     - R2 of 8.2 kohm rsil a side, C1 base (90 pF) and the slow-mode cap_cmim bank (270 pF) with
-       its 40 um switches
+     - R2 of 12 kohm rsil a side, C1 base (48 pF drawn) and the slow-mode cap_cmim bank (180 pF)
+       with its 40 um switches
    * - bias
      - NMOS mirror of the 20 uA reference, mode switch that cuts the input stage, the sinks
        and the cmfb to a third, fixed line for the output stage and the cascode bias; the sink
@@ -80,7 +80,7 @@ Ports
    * - inp0..7, inn0..7
      - in
      - 0.3 V common mode, up to 100 mVpp differential, 500 ohm source
-     - echoes from the VGA; each pin returns about 4 uA to its source (summing node at 0.32 V)
+     - echoes from the VGA; each pin returns about 3 uA to its source (summing node at 0.32 V)
    * - seq0..7
      - in
      - 1.2 V CMOS, 200 MHz grid
@@ -139,10 +139,10 @@ bench), both modes, the four locked corners (``doc/plots.py``). The cutoff follo
 and its temperature coefficient, because the feedback pole is R2 C1, and the 1 MHz mode's Q
 follows the input pair's gm, which is not degenerated. Rows ``cutoff_1m``, ``cutoff_250k``,
 ``q_1m``, ``q_250k`` and ``cutoff_ratio`` of the results table give the spread by corner:
-in ``signoff run signoff/skamix.toml`` at commit 12a2bdf the 1 MHz mode's cutoff runs from
-789 kHz (ss_hot) to 1567 kHz (ss_cold_bcs) and the 250 kHz mode's from 162 kHz (ss_hot) to
-392 kHz (ff_cold), with the ratio between the modes at 0.21 to 0.25. Q lies between 0.67 and
-0.73 in the 1 MHz mode and between 0.64 and 0.67 in the 250 kHz mode. Only the process part of
+in ``signoff run signoff/skamix.toml`` at commit 7e2ff69 the 1 MHz mode's cutoff runs from
+777 kHz (ss_hot) to 1516 kHz (ff_cold) and the 250 kHz mode's from 168 kHz (ss_hot) to
+396 kHz (ff_cold), with the ratio between the modes at 0.22 to 0.26. Q lies between 0.61 and
+0.65 in the 1 MHz mode and between 0.66 and 0.68 in the 250 kHz mode. Only the process part of
 this spread could be trimmed at test.
 
 Noise
@@ -200,7 +200,10 @@ slowest corner, as the time after which the window's THD stops moving. The edge 
 third harmonic alone, because the sequences' even harmonics put mixing products of the input on
 other multiples of 500 kHz (4.5 MHz is 10 MHz less 5.5 MHz) that no distortion makes. At the band
 edge the loop gain is about 1.4, so the class-A stage carries most of the linearity there
-(design notes). @@RUNNING@@
+(design notes). In ``signoff run signoff/skamix.toml`` at commit 7e2ff69 (OTA and CMFB
+extracted) the running benches read -76.26 dBc in the 1 MHz mode and -74.60 dBc in the 250 kHz
+mode at their worst corner, ss_hot, and -86.47 and -78.93 dBc at tt. The band edge reads -65.51 dBc
+at worst (ss_cold) and -67.11 dBc at tt, where the first cut read -55.5 dBc.
 
 Operating point
 ---------------
@@ -214,14 +217,16 @@ both modes (row ``tail_headroom``, at least 100 mV), the summing-node voltage
 Channel matching
 ----------------
 
-Gain and phase spread across the eight channels set the sidelobes of the beam. ``make
-mismatch`` ran the matching bench with 30 fixed-seed mismatch samples at tt (OTA and CMFB
-extracted, the other cells schematic) at commit 9a4ff15, whose circuit is the one described here:
-the largest less the smallest channel gain is 0.01 dB and the phase spread 1e-4 degrees at mean
-plus three sigma (``doc/mismatch.rst``). The channels share one OTA and one pair of summing
-nodes, so only the rsil resistors R1 and the switches of each commutator differ. The same
-page gives the untrimmed output offset at tt, ss_cold and ff_cold (3 sigma at most 10.6 mV in
-the 1 MHz mode and 27.1 mV in the 250 kHz mode, against 90 mV).
+Gain and phase spread across the eight channels set the sidelobes of the beam. The matching
+bench runs 30 fixed-seed mismatch samples at tt in every sign-off run (rows
+``channel_gain_spread`` and ``channel_phase_spread``). At commit 7e2ff69 the largest less the
+smallest channel gain is 0.018 dB and the phase spread 1.2e-4 degrees at mean plus three sigma.
+The channels share one OTA and one pair of summing nodes, so only the rsil resistors R1 and the
+switches of each commutator differ. ``make mismatch`` also runs the offset bench at ss_cold and
+ff_cold (``doc/mismatch.rst``), last at commit 9a4ff15, before the class-A stage and the slow-mode
+tails changed, and it has not been rerun since: 3 sigma at most 10.6 mV in the 1 MHz mode and
+27.1 mV in the 250 kHz mode there, against 90 mV. At tt the same run of 7e2ff69 gives -10.4 to
+12.7 mV and -18.9 to 21.9 mV (mean less and plus three sigma).
 
 Behavioural model
 -----------------
@@ -260,10 +265,12 @@ while the amplitude agreement still held at 0.13 dB, because the model follows t
 
 .. include:: model.rst
 
-In the run of this table the model's baseband amplitude read 0.05 to 0.09 dB above the circuit's at
-the five corners (worst at ss_hot), against 0.3 dB. The model's integrated output noise in the noise
-bench was within 0.02 % of the circuit's at every corner. The transistor beam run took 108 to 124 s
-of CPU time at the five corners, the model's 0.37 to 0.65 s.
+In the run of this table the model's baseband amplitude read 0.004 to 0.073 dB from the
+circuit's at the five corners (worst at ss_hot), against 0.3 dB. The model's integrated output
+noise was within 0.01 % of the circuit's at every corner, both from 1 kHz to 1 MHz and from 1 kHz
+to 30 kHz, with the fitted 1/f corner at 27 to 51 kHz in the 1 MHz mode. Its THD on the running
+benches was within 0.5 dB of the circuit's. The transistor beam run took 133 to 143 s of CPU time
+at the five corners, the model's 0.58 to 0.77 s.
 
 Beam pattern
 ------------
@@ -388,10 +395,10 @@ Layout and area
 .. image:: layout_ota.png
 
 The OTA (above) and the CMFB (``layout_cmfb.png``) are drawn by ``layout/ota.tcl`` and
-``layout/cmfb.tcl``. The OTA measures 312.8 by 396.8 um
-(0.124 mm2), of which the Miller capacitors take the lower half, and the CMFB 5119 um2 (signoff's
-``area_um2`` figures of ``signoff run signoff/core.toml`` at commit 12a2bdf). The commutators,
-the feedback network and the bias block are not drawn; the schematic holds 0.14 mm2 of cap_cmim
+``layout/cmfb.tcl``. The OTA measures 312.8 by 389.3 um
+(0.122 mm2), of which the Miller capacitors take the lower half, and the CMFB 5119 um2 (signoff's
+``area_um2`` figures of ``signoff run signoff/core.toml`` at commit 7e2ff69). The commutators,
+the feedback network and the bias block are not drawn. The schematic holds 0.15 mm2 of cap_cmim
 in C1 and its bank.
 
 Limitations
@@ -399,13 +406,16 @@ Limitations
 
 The filter cutoff moves with the rsil corner and temperature (about 0.8 to 1.6 MHz in the
 1 MHz mode), which the beam rows accept but a broadband echo near 1 MHz would see. The stretch
-rows of dynamic range (69 dB) and of THD in the 250 kHz mode (-70 dBc) are missed and listed in
-``signoff/pending`` with their figures. The commutators, the feedback network and the bias block
-are not drawn, so their wiring is an estimate.
+row of dynamic range (69 dB) is missed at ss_hot and tt and listed in ``signoff/pending`` with
+its figures. The THD stretch rows (-70 dBc) are met in both modes, with the sequences held and
+running. At full scale the third harmonic of a baseband at the upper end of the band reads
+-65.5 dBc, because the loop gain there is small. The commutators, the feedback network and the
+bias block are not drawn, so their wiring is an estimate.
 
 The model is fitted over the passband of each mode. It leaves out the commutators' finite edges
 and the summing-node ripple, and its noise acts in ``.noise`` only, because ngspice's devices
-are silent in transient. In the 250 kHz mode the 500 kHz baseband of the beam stimulus lies
+are silent in transient. Its cubic term reproduces the third harmonic of the 100 kHz baseband, so
+it does not reproduce the larger third harmonic at the band edge. In the 250 kHz mode the 500 kHz baseband of the beam stimulus lies
 above the passband, where the fitted biquad reads 0.25 dB above the circuit (response at tt), so
 the model's absolute amplitude there is less certain than its pattern.
 

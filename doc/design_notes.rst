@@ -370,7 +370,9 @@ is 32 um wide. The held 500 kHz copy then read -63.3 dBc at tt (schematic). Its 
 carried 59 mV of the tone with 0.14 mV of third harmonic, and the folding nodes 31 mV with
 0.13 mV. The rest comes from the input pair and the fold, which the 1 MHz mode runs undegenerated
 for noise. The ``running_edge`` bench prints the third harmonic of the 5.5 MHz case at every
-corner.
+corner: -65.51 dBc at worst (ss_cold) in ``signoff run signoff/skamix.toml`` at commit 7e2ff69,
+where the running benches read -76.26 dBc (1 MHz mode) and -74.60 dBc (250 kHz mode) at worst,
+both at ss_hot.
 
 The stronger second stage lowered the 1 MHz mode's Q at the same C1, from 0.67 to 0.55 at tt
 (response bench, with Cc at 43.6 pF, which an earlier step of the same rework had set). Its
@@ -409,10 +411,11 @@ With the gain restored, the scaled resistors gave 67.10 dB at ss_hot (0.24 dB ov
 cut) at a gain of 1.65 at tt, which puts eight full-scale channels at 0.84 Vpp, and the 250 kHz
 mode's THD at ss_cold_bcs fell to -67.2 dBc against -73.8 dBc with the first-cut resistors. The
 larger sinks, once the error amplifier's tail was scaled with them, gave 66.95 dB against
-66.86 dB. Neither was kept. The circuit keeps R1, R2 and the sinks of the first cut, and its noise
-bench reads 66.90 dB at ss_hot and 68.50 dB at tt (``signoff sim`` on the extracted OTA and CMFB,
-uncommitted work on top of 793725d). The transistors, about 97 uV at ss_hot, are above the
-62 uV that 69 dB leaves them beside the resistors. Their share is set by the input pair and the
+66.86 dB. Neither was kept. The circuit keeps R1, R2 and the sinks of the first cut. With the C1
+retune of the previous entry its noise bench reads 66.76 dB at ss_hot and 68.38 dB at tt
+(``signoff run`` at commit 7e2ff69, OTA and CMFB extracted), 0.10 dB under the first cut at
+ss_hot. The transistors, 99 uV at ss_hot, are above the 62 uV that 69 dB leaves them beside the
+resistors. Their share is set by the input pair and the
 common-mode sinks: pair area adds induced gate noise and summing-node capacitance as fast as it
 removes 1/f noise, and halving the pair's thermal noise power takes twice its 0.64 mA, which
 passes the 2.5 mW of the 1 MHz mode. The stretch row stays open with its figure in
@@ -454,6 +457,7 @@ on copies of the thd_250k bench at ss_cold_bcs, schematic, first with the scaled
 3. Class-A transistor 24 and 32 um wide at 200 uA: -67.26 and -68.52 dBc.
 
 With the first-cut R2 of 12k and the 200 uA, 32 um class-A stage, the same copy read
--74.1 dBc. The circuit reads -73.99 dBc at ss_cold_bcs and -72.43 dBc at ss_hot, its worst corner,
-so the -70 dBc stretch row is met (``signoff sim`` on the extracted OTA and CMFB, uncommitted work
-on top of 793725d). The power at tt is 1.99 mW in the 1 MHz mode and 1.04 mW in the 250 kHz mode.
+-74.1 dBc. The circuit reads -73.91 dBc at ss_cold_bcs and -72.42 dBc at ss_hot, its worst corner,
+so the -70 dBc stretch row is met, and -68.5 dBc at the crossing of ff, 1.08 V and 105 C. The power
+at tt is 1.99 mW in the 1 MHz mode and 1.04 mW in the 250 kHz mode (all from ``signoff run`` at
+commit 7e2ff69, OTA and CMFB extracted).

@@ -384,7 +384,8 @@ fixes and the rework that they brought (B1 to B4 below) are in the design notes.
      - THD of the 250 kHz mode is set by the class-A stage, -63.1 dBc at ss_cold_bcs.
      - moderate
      - Class-A current 0.2 mA, paid for by the slow mode's tail current, and a class-A
-       transistor twice as wide. Attempts toward -70 dBc recorded.
+       transistor twice as wide. The -70 dBc stretch row is met (-72.4 dBc at worst, ss_hot,
+       in the sign-off run of 7e2ff69), and the attempts are recorded.
      - ``thd_250k`` (rows ``thd_250k`` and ``thd_250k_stretch``), ``thd_250k_crossing``,
        ``power_250k``.
    * - G4

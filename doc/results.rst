@@ -1,9 +1,9 @@
-.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 12a2bdf, 2026-12-20); do not edit by hand
+.. results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 7e2ff69, 2026-12-20); do not edit by hand
 
 Results by corner
 -----------------
 
-Every figure below comes from signoff run signoff/skamix.toml (commit 12a2bdf, 2026-12-20). The circuit's benches simulate the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the commutators, feedback network and bias block from their schematics.
+Every figure below comes from signoff run signoff/skamix.toml (commit 7e2ff69, 2026-12-20). The circuit's benches simulate the OTA and CMFB extracted from their layouts (Magic, parallel fingers merged) and the commutators, feedback network and bias block from their schematics.
 signoff's own report labels these figures 'on the schematic'; the cells file that the runs
 simulate (for example ``build/signoff/skamix/spec/thd_250k/tt/cells.spice``) holds the
 extracted OTA and CMFB. Noise is an
@@ -30,79 +30,79 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - dynamic_range
      - extracted OTA and CMFB
      - dB
-     - 68.46
-     - 66.86
-     - 69.91
-     - 70.45
-     - 70.54
+     - 68.38
+     - 66.76
+     - 69.83
+     - 70.4
+     - 70.51
      - -
    * - dynamic_range_stretch
      - extracted OTA and CMFB
      - dB
-     - 68.46
-     - 66.86
-     - 69.91
-     - 70.45
-     - 70.54
+     - 68.38
+     - 66.76
+     - 69.83
+     - 70.4
+     - 70.51
      - -
    * - thd_1m
      - extracted OTA and CMFB
      - dBc
-     - -78.23
-     - -73.9
-     - -77.09
-     - -77.45
-     - -73.52
+     - -83.21
+     - -75.73
+     - -82.19
+     - -86.4
+     - -82.17
      - -
    * - thd_250k
      - extracted OTA and CMFB
      - dBc
-     - -69.74
-     - -68.41
-     - -67.65
-     - -67.45
-     - -63.12
+     - -78.29
+     - -72.42
+     - -78.21
+     - -78.32
+     - -73.91
      - -
    * - thd_1m_stretch
      - extracted OTA and CMFB
      - dBc
-     - -78.23
-     - -73.9
-     - -77.09
-     - -77.45
-     - -73.52
+     - -83.21
+     - -75.73
+     - -82.19
+     - -86.4
+     - -82.17
      - -
    * - thd_250k_stretch
      - extracted OTA and CMFB
      - dBc
-     - -69.74
-     - -68.41
-     - -67.65
-     - -67.45
-     - -63.12
+     - -78.29
+     - -72.42
+     - -78.21
+     - -78.32
+     - -73.91
      - -
    * - phase_step
      - extracted OTA and CMFB
      - deg
-     - 9.048
-     - 9.046
-     - 9.032
-     - 9.056
+     - 9.043
+     - 9.04
      - 9.027
+     - 9.047
+     - 9.023
      - -
    * - summation
      - extracted OTA and CMFB
      - dB
-     - -0.000294
-     - -0.002725
-     - 0.001861
-     - 0.0006741
-     - 0.003621
+     - -0.001611
+     - -0.004454
+     - -0.001375
+     - -0.0007124
+     - -0.000448
      - -
    * - beam_typical
      - extracted OTA and CMFB
      - dB
-     - -0.2032
+     - -0.1252
      - -
      - -
      - -
@@ -111,16 +111,16 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - beam
      - extracted OTA and CMFB
      - dB
-     - -0.2032
-     - -0.6156
-     - -0.3338
-     - -0.208
-     - -0.5369
+     - -0.1252
+     - -0.5191
+     - -0.2586
+     - -0.1675
+     - -0.5162
      - -
    * - offset_1m
      - extracted OTA and CMFB
      - mV
-     - -9.42, 11.4
+     - -10.45, 12.67
      - -
      - -
      - -
@@ -129,7 +129,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - offset_250k
      - extracted OTA and CMFB
      - mV
-     - -25.51, 28.6
+     - -18.91, 21.85
      - -
      - -
      - -
@@ -138,52 +138,52 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - pm_dm_1m
      - extracted OTA and CMFB
      - deg
-     - 68.95
-     - 68.54
-     - 67.66
-     - 68.87
-     - 67.15
+     - 69.57
+     - 68.83
+     - 68.19
+     - 70.09
+     - 68.81
      - -
    * - pm_cm_1m
      - extracted OTA and CMFB
      - deg
-     - 69.22
-     - 76.51
-     - 72.91
-     - 56.54
-     - 54.55
+     - 98.32
+     - 103.6
+     - 102.4
+     - 89.54
+     - 85.14
      - -
    * - pm_dm_250k
      - extracted OTA and CMFB
      - deg
-     - 68.6
-     - 69.04
-     - 67.78
      - 67.94
-     - 67.9
+     - 67.91
+     - 66.49
+     - 67.69
+     - 67.07
      - -
    * - pm_cm_250k
      - extracted OTA and CMFB
      - deg
-     - 72.55
-     - 77.95
-     - 75.57
-     - 63.46
-     - 63.22
+     - 89.18
+     - 92.43
+     - 90.62
+     - 84.47
+     - 82.04
      - -
    * - startup
      - extracted OTA and CMFB
      - us
-     - 1.463, 1.511
-     - 1.552, 1.612
-     - 1.67, 1.555
-     - 1.396, 1.463
-     - 1.753, 1.548
+     - 1.363, 1.792
+     - 1.465, 1.898
+     - 1.53, 1.941
+     - 1.282, 1.648
+     - 1.538, 1.916
      - -
    * - power_1m
      - extracted OTA and CMFB
      - mW
-     - 1.767
+     - 1.992
      - -
      - -
      - -
@@ -192,7 +192,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - power_250k
      - extracted OTA and CMFB
      - mW
-     - 1.099
+     - 1.042
      - -
      - -
      - -
@@ -201,11 +201,11 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - model_agreement
      - model and transistors
      - dB
-     - 0.08176
-     - 0.09182
-     - 0.05201
-     - 0.0689
-     - 0.07501
+     - 0.01313
+     - 0.07332
+     - 0.02079
+     - 0.01291
+     - 0.004185
      - -
    * - seqgen_bench
      - RTL, Icarus
@@ -255,107 +255,107 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - beam_phase
      - extracted OTA and CMFB
      - deg
-     - 3.624
-     - -11.62
-     - 6.352
-     - 14.59
-     - 13.9
+     - 6.297
+     - -8.827
+     - 8.845
+     - 16.96
+     - 16.57
      - -
    * - tail_headroom
      - extracted OTA and CMFB
      - mV
-     - 401.6, 449.9
-     - 274.6, 274.6, 329.4, 329.4
-     - 221.7, 261.4
-     - 546.8, 588.8
-     - 220.9, 260.6
+     - 400.7, 477.8, 477.8
+     - 273.8, 273.8, 361.6, 361.6
+     - 220.7, 285.7
+     - 545.8, 613
+     - 220, 284.9
      - -
    * - gain_1m
      - extracted OTA and CMFB
      - -
-     - 1.576
-     - 1.594
-     - 1.523
-     - 1.532
-     - 1.464
+     - 1.58
+     - 1.597
+     - 1.525
+     - 1.535
+     - 1.467
      - -
    * - gain_250k
      - extracted OTA and CMFB
      - -
-     - 1.565
-     - 1.577
-     - 1.514
-     - 1.524
-     - 1.455
+     - 1.576
+     - 1.59
+     - 1.522
+     - 1.533
+     - 1.464
      - -
    * - cutoff_1m
      - extracted OTA and CMFB
      - kHz
-     - 1093
-     - 789.1
-     - 1174
-     - 1550
-     - 1567
+     - 1076
+     - 776.7
+     - 1152
+     - 1516
+     - 1510
      - -
    * - cutoff_250k
      - extracted OTA and CMFB
      - kHz
-     - 247.6
-     - 161.9
-     - 251
-     - 392.4
-     - 369.9
+     - 252.4
+     - 167.6
+     - 264
+     - 396
+     - 385.4
      - -
    * - cutoff_ratio
      - extracted OTA and CMFB
      - -
-     - 0.2265
-     - 0.2052
-     - 0.2137
-     - 0.2532
-     - 0.2361
+     - 0.2345
+     - 0.2158
+     - 0.2291
+     - 0.2612
+     - 0.2553
      - -
    * - q_1m
      - extracted OTA and CMFB
      - -
-     - 0.6715
-     - 0.671
-     - 0.6913
-     - 0.6842
-     - 0.7285
+     - 0.6135
+     - 0.6177
+     - 0.6315
+     - 0.6164
+     - 0.6458
      - -
    * - q_250k
      - extracted OTA and CMFB
      - -
-     - 0.6573
-     - 0.6429
-     - 0.64
-     - 0.6737
-     - 0.6397
+     - 0.6624
+     - 0.6632
+     - 0.6796
+     - 0.6694
+     - 0.6735
      - -
    * - noise_resistor
      - extracted OTA and CMFB
      - uV
-     - 67.36
-     - 83.93
-     - 55.86
-     - 50.37
-     - 48.59
+     - 67.74
+     - 84.21
+     - 56.18
+     - 50.57
+     - 48.67
      - -
    * - noise_ota
      - extracted OTA and CMFB
      - uV
-     - 82.92
-     - 97.19
-     - 71.06
-     - 68.43
-     - 68.61
+     - 83.87
+     - 98.87
+     - 71.89
+     - 68.78
+     - 68.83
      - -
    * - summing_node
      - extracted OTA and CMFB
      - mV
      - 321.3
-     - 321.2
+     - 321.1
      - 321.8
      - 322.2
      - 322.6
@@ -363,11 +363,56 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - input_pin_current
      - extracted OTA and CMFB
      - uA
-     - 2.822
-     - 1.997
+     - 2.82
+     - 1.996
      - 3.067
-     - 4.177
+     - 4.174
      - 4.053
+     - -
+   * - thd_running_1m
+     - extracted OTA and CMFB
+     - dBc
+     - -86.47
+     - -76.26
+     - -88.03
+     - -86.38
+     - -89.67
+     - -
+   * - thd_running_250k
+     - extracted OTA and CMFB
+     - dBc
+     - -78.93
+     - -74.6
+     - -80.35
+     - -78.72
+     - -76.81
+     - -
+   * - thd_running_1m_stretch
+     - extracted OTA and CMFB
+     - dBc
+     - -86.47
+     - -76.26
+     - -88.03
+     - -86.38
+     - -89.67
+     - -
+   * - thd_running_250k_stretch
+     - extracted OTA and CMFB
+     - dBc
+     - -78.93
+     - -74.6
+     - -80.35
+     - -78.72
+     - -76.81
+     - -
+   * - thd_running_edge
+     - extracted OTA and CMFB
+     - dBc
+     - -67.11
+     - -65.61
+     - -65.51
+     - -68.3
+     - -68.47
      - -
    * - thd_250k_crossing
      - extracted OTA and CMFB
@@ -377,7 +422,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
      - -
      - -
      - -
-     - -63.99 (ff_cold temp=105 vdd=1.08)
+     - -68.5 (ff_cold temp=105 vdd=1.08)
    * - startup_crossing
      - extracted OTA and CMFB
      - us
@@ -386,24 +431,24 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
      - -
      - -
      - -
-     - 1.501 (ff_cold temp=105 vdd=1.08), 1.443 (ff_cold temp=105 vdd=1.08)
+     - 1.447 (ff_cold temp=105 vdd=1.08), 1.592 (ff_cold temp=105 vdd=1.08)
    * - output_common_mode
      - extracted OTA and CMFB
      - mV
-     - 592.2, 598.2
-     - 592.9, 599
-     - 588.1, 590.8
-     - 595.8, 600.3
-     - 588.1, 590.8
+     - 592, 601.8
+     - 592.7, 606.1
+     - 588.1, 593
+     - 595.6, 602.6
+     - 588.1, 593
      - -
    * - output_load_line
      - extracted OTA and CMFB
      - uA
-     - 22.04
-     - 21.12
-     - 21
-     - 23.23
-     - 21
+     - 21.92
+     - 20.98
+     - 20.87
+     - 23.12
+     - 20.87
      - -
    * - channel_gain_spread
      - extracted OTA and CMFB
@@ -417,7 +462,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - channel_phase_spread
      - extracted OTA and CMFB
      - deg
-     - 8.591e-06, 0.0001246
+     - 8.282e-06, 0.0001248
      - -
      - -
      - -
@@ -426,36 +471,63 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
    * - model_q_1m
      - model and transistors
      - -
-     - 0.6527
-     - 0.6606
-     - 0.6738
-     - 0.6545
-     - 0.6874
+     - 0.6365
+     - 0.6517
+     - 0.6604
+     - 0.6267
+     - 0.6501
      - -
    * - model_q_250k
      - model and transistors
      - -
-     - 0.6665
-     - 0.6627
-     - 0.6785
-     - 0.6761
-     - 0.6765
+     - 0.6697
+     - 0.6743
+     - 0.6954
+     - 0.6731
+     - 0.6846
      - -
    * - model_cutoff_1m
      - model and transistors
      - kHz
-     - 1062
-     - 777.1
-     - 1144
-     - 1474
-     - 1458
+     - 1106
+     - 808.3
+     - 1191
+     - 1536
+     - 1518
      - -
    * - model_noise
      - model and transistors
      - uV
-     - 106.8
-     - 128.4
-     - 90.38
-     - 84.96
-     - 84.06
+     - 107.8
+     - 129.9
+     - 91.24
+     - 85.37
+     - 84.3
+     - -
+   * - model_noise_low
+     - model and transistors
+     - uV
+     - 39.85
+     - 46.4
+     - 34.75
+     - 33.36
+     - 33.09
+     - -
+   * - model_running_thd_1m
+     - model and transistors
+     - dBc
+     - -86.75
+     - -76.26
+     - -87.88
+     - -86.86
+     - -89.88
+     - -
+   * - model_running_thd_250k
+     - model and transistors
+     - dBc
+     - -78.92
+     - -74.56
+     - -80.35
+     - -78.7
+     - -76.79
      - -

@@ -29,34 +29,40 @@ Each cell names the corner of the worst figure over the locked corners tt, ss_ho
 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C) and the project corner ss_cold_bcs
 (ss, 1.08 V, -40 C, bcs passives), the worst crossing of the specification's ranges for THD in the
 250 kHz mode; the offset rows are 30 mismatch samples at tt. Noise is an estimate from `.noise` in
-the two frozen switch states. The last two rows run the thd_250k and startup benches at ff with
+the two frozen switch states. The THD rows hold the sequences, as the specification states them.
+The rows marked "sequences running" drive all eight channels at 100 mVpp with 5 MHz sequences and
+a 5.1 MHz echo (100 kHz baseband), and the third-harmonic row a 5.5 MHz echo, whose 500 kHz
+baseband sits at the upper end of the band. Two rows run the thd_250k and startup benches at ff with
 bcs passives, 1.08 V and 105 C: a crossing near the THD limit, and one where start-up failed
 before the common-mode fix in the design notes.
 
-<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 12a2bdf, 2026-12-20); do not edit by hand -->
+<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (commit 7e2ff69, 2026-12-20); do not edit by hand -->
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| steered beam against ideal, tt | within 0.5 dB | -0.2032 dB | tt |
-| steered beam against ideal | within 1.5 dB | -0.6156 dB | ss_hot |
-| steered beam phase against ideal | within 30 deg | 14.59 deg | ff_cold |
-| phase step for one 5 ns step | 8 to 10 deg | 9.056 deg | ff_cold |
-| eight channels against eight times one | within 0.5 dB | 0.003621 dB | ss_cold_bcs |
-| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.86 dB | ss_hot |
-| THD, 1 MHz mode | at most -60 dBc | -73.52 dBc | ss_cold_bcs |
-| THD, 250 kHz mode | at most -60 dBc | -63.12 dBc | ss_cold_bcs |
-| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -9.42 to 11.4 mV (mean and 3 sigma) | tt, 30 samples |
-| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -25.5 to 28.6 mV (mean and 3 sigma) | tt, 30 samples |
-| differential phase margin, 1 MHz mode | at least 55 deg | 67.15 deg | ss_cold_bcs |
-| common-mode phase margin, 1 MHz mode | at least 50 deg | 54.55 deg | ss_cold_bcs |
-| differential phase margin, 250 kHz mode | at least 55 deg | 67.78 deg | ss_cold |
-| common-mode phase margin, 250 kHz mode | at least 50 deg | 63.22 deg | ss_cold_bcs |
-| start-up to within 30 mV of vcm | at most 20 us | 1.753 us | ss_cold_bcs |
-| power, 1 MHz mode, tt | at most 2.5 mW | 1.767 mW | tt |
-| power, 250 kHz mode, tt | at most 1.2 mW | 1.099 mW | tt |
-| THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives | at most -60 dBc | -63.99 dBc | ff_cold temp=105 vdd=1.08 |
-| start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.501 us | ff_cold temp=105 vdd=1.08 |
-| model against transistors, beam amplitude | at most 0.3 dB | 0.09182 dB | ss_hot |
+| steered beam against ideal, tt | within 0.5 dB | -0.1252 dB | tt |
+| steered beam against ideal | within 1.5 dB | -0.5191 dB | ss_hot |
+| steered beam phase against ideal | within 30 deg | 16.96 deg | ff_cold |
+| phase step for one 5 ns step | 8 to 10 deg | 9.047 deg | ff_cold |
+| eight channels against eight times one | within 0.5 dB | -0.004454 dB | ss_hot |
+| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.76 dB | ss_hot |
+| THD, 1 MHz mode | at most -60 dBc | -75.73 dBc | ss_hot |
+| THD, 250 kHz mode | at most -60 dBc | -72.42 dBc | ss_hot |
+| THD, sequences running at full scale, 1 MHz mode | at most -60 dBc | -76.26 dBc | ss_hot |
+| THD, sequences running at full scale, 250 kHz mode | at most -60 dBc | -74.6 dBc | ss_hot |
+| third harmonic, 500 kHz baseband at full scale, 1 MHz mode | none (stretch) | -65.51 dBc | ss_cold |
+| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -10.4 to 12.7 mV (mean and 3 sigma) | tt, 30 samples |
+| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -18.9 to 21.9 mV (mean and 3 sigma) | tt, 30 samples |
+| differential phase margin, 1 MHz mode | at least 55 deg | 68.19 deg | ss_cold |
+| common-mode phase margin, 1 MHz mode | at least 50 deg | 85.14 deg | ss_cold_bcs |
+| differential phase margin, 250 kHz mode | at least 55 deg | 66.49 deg | ss_cold |
+| common-mode phase margin, 250 kHz mode | at least 50 deg | 82.04 deg | ss_cold_bcs |
+| start-up to within 30 mV of vcm | at most 20 us | 1.941 us | ss_cold |
+| power, 1 MHz mode, tt | at most 2.5 mW | 1.992 mW | tt |
+| power, 250 kHz mode, tt | at most 1.2 mW | 1.042 mW | tt |
+| THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives | at most -60 dBc | -68.5 dBc | ff_cold temp=105 vdd=1.08 |
+| start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.592 us | ff_cold temp=105 vdd=1.08 |
+| model against transistors, beam amplitude | at most 0.3 dB | 0.07332 dB | ss_hot |
 | sequence generator bench failures | 0 | 0 | RTL, Icarus |
 | sequence generator outputs unknown after reset | 0 | 0 | RTL, Icarus |
 | sequence generator route and antenna violations | 0 | 0 | routed |
@@ -77,16 +83,16 @@ judges them alone: DRC with the kit's KLayout deck, LVS and extraction by Magic,
 on the `core_loop` bench, and a planted layout fault. Layout plots are `doc/layout_ota.png` and
 `doc/layout_cmfb.png`.
 
-Figures of `signoff run signoff/core.toml` at commit 12a2bdf (SIGNOFF PASS; the same figures as at 9a4ff15, where the cells were last changed), extracted layouts:
+Figures of `signoff run signoff/core.toml` at commit 7e2ff69 (SIGNOFF PASS), extracted layouts:
 
 | figure | limit | value |
 |---|---|---|
 | DRC, kit's KLayout deck | no violation | none, both cells |
 | LVS | match | match, both cells |
-| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 68.16 deg worst (ss_cold, 250 kHz mode); 68.2 to 69.4 deg over the four corners |
-| OTA area | | 312.8 x 396.8 um, 0.124 mm2 |
+| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 66.66 deg worst (ss_cold); 66.66 to 71.57 deg over the four corners and both modes |
+| OTA area | | 312.8 x 389.3 um, 0.122 mm2 |
 | CMFB area | | 5119 um2 |
-| extracted wiring capacitance | | 6508 fF (OTA), 204 fF (CMFB) |
+| extracted wiring capacitance | | 6500 fF (OTA), 204 fF (CMFB) |
 | planted layout fault (an input-pair unit wired to sumn) | caught | caught by lvs |
 
 ## Use
@@ -105,8 +111,10 @@ Run the tests of the measurement code, the model and the sequence generator's be
     python3 -m pytest -q
 
 `make signoff` runs every bench at every corner, the model bench, the sequence generator's
-testbench and its OpenROAD flow, and the planted faults. The whole of `.ci/run` took 31 minutes
-on 8 cores in a clean clone of commit 12a2bdf. `make datasheet RUN="..."` remakes the
+testbench and its OpenROAD flow, and the planted faults. The whole of `.ci/run` took 40.5 minutes
+on 8 cores in a clean clone of commit 7e2ff69 with an empty HOME: 26 minutes for the benches of
+`signoff/skamix.toml` and 12 minutes for its planted faults, most of it the model bench, which
+reruns the transistor benches that it fits at every corner. `make datasheet RUN="..."` remakes the
 datasheet's tables and plots from that run (needs matplotlib). The sequence generator's parts
 also run alone: `bash benches/seqgen.sh` (Icarus, about 10 s) and `bash flow/seqgen.sh` (the
 stock flow into `build/flow/seqgen`, about 7 minutes on three cores).
