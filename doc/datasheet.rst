@@ -222,11 +222,11 @@ bench runs 30 fixed-seed mismatch samples at tt in every sign-off run (rows
 ``channel_gain_spread`` and ``channel_phase_spread``). At commit 7e2ff69 the largest less the
 smallest channel gain is 0.018 dB and the phase spread 1.2e-4 degrees at mean plus three sigma.
 The channels share one OTA and one pair of summing nodes, so only the rsil resistors R1 and the
-switches of each commutator differ. ``make mismatch`` also runs the offset bench at ss_cold and
-ff_cold (``doc/mismatch.rst``), last at commit 9a4ff15, before the class-A stage and the slow-mode
-tails changed, and it has not been rerun since: 3 sigma at most 10.6 mV in the 1 MHz mode and
-27.1 mV in the 250 kHz mode there, against 90 mV. At tt the same run of 7e2ff69 gives -10.4 to
-12.7 mV and -18.9 to 21.9 mV (mean less and plus three sigma).
+switches of each commutator differ. At tt the same run gives an untrimmed output offset of -10.4
+to 12.7 mV in the 1 MHz mode and -18.9 to 21.9 mV in the 250 kHz mode (mean less and plus three
+sigma), against 90 mV. ``make mismatch`` also runs the offset bench at ss_cold and ff_cold
+(``doc/mismatch.rst``, the same circuit as 7e2ff69): three sigma is at most 11.6 mV in the 1 MHz
+mode and 20.4 mV in the 250 kHz mode over the three corners.
 
 Behavioural model
 -----------------
@@ -407,8 +407,9 @@ Limitations
 The filter cutoff moves with the rsil corner and temperature (about 0.8 to 1.6 MHz in the
 1 MHz mode), which the beam rows accept but a broadband echo near 1 MHz would see. The stretch
 row of dynamic range (69 dB) is missed at ss_hot and tt and listed in ``signoff/pending`` with
-its figures. The THD stretch rows (-70 dBc) are met in both modes, with the sequences held and
-running. At full scale the third harmonic of a baseband at the upper end of the band reads
+its figures. The THD stretch rows (-70 dBc) are met in both modes at every corner of the
+sign-off, with the sequences held and running. At three crossings of the low supply and the hot
+end outside CI the 250 kHz mode reads -68.6 to -70.0 dBc (``doc/crossings.rst``). At full scale the third harmonic of a baseband at the upper end of the band reads
 -65.5 dBc, because the loop gain there is small. The commutators, the feedback network and the
 bias block are not drawn, so their wiring is an estimate.
 

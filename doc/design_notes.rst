@@ -459,5 +459,5 @@ on copies of the thd_250k bench at ss_cold_bcs, schematic, first with the scaled
 With the first-cut R2 of 12k and the 200 uA, 32 um class-A stage, the same copy read
 -74.1 dBc. The circuit reads -73.91 dBc at ss_cold_bcs and -72.42 dBc at ss_hot, its worst corner,
 so the -70 dBc stretch row is met, and -68.5 dBc at the crossing of ff, 1.08 V and 105 C. The power
-at tt is 1.99 mW in the 1 MHz mode and 1.04 mW in the 250 kHz mode (all from ``signoff run`` at
-commit 7e2ff69, OTA and CMFB extracted).
+at tt is 1.99 mW in the 1 MHz mode and 1.04 mW in the 250 kHz mode, 0.51 and 0.16 mW under the
+specification's limits (all from ``signoff run`` at commit 7e2ff69, OTA and CMFB extracted).

@@ -125,7 +125,8 @@ step in both modes, and writes `doc/beam_pattern.txt` and its plot (about 6 minu
 temperature and passives on the schematics and writes `doc/crossings.rst`, and `make mismatch`
 runs the offset bench with 30 samples at tt, ss_cold and ff_cold and the channel-matching bench
 and writes `doc/mismatch.rst`. Each exits non-zero when a run fails or a figure misses, after
-writing its table.
+writing its table. The crossing and mismatch pages were last written on the circuit of 7e2ff69
+(both exited 0, about 20 and 26 minutes on 8 cores run together), the beam pattern at 12a2bdf.
 
 ## Required tools
 
