@@ -18,7 +18,7 @@ import numpy as np
 from .errors import MeasurementError
 from .ngspice import read_table
 from .noise import integrate
-from .post import RUNNING_TONE_HZ, baseband, running, running_start
+from .post import RUNNING_TONE_HZ, baseband, running, running_figures, running_record
 from .response import biquad, cutoff
 from .spectrum import phasor_fit
 
@@ -196,10 +196,8 @@ def cubic(time, output, tone, start, stop):
 
 def running_cubic(folder, mode):
     """(a3, figures) of a running-sequence record: a3 over the window that post.running measures, and its figures."""
-    figures = running(folder, mode)
-    table = read_table(Path(folder) / "running.txt")
-    time = table["time"]
-    return cubic(time, table["v(outp)"] - table["v(outn)"], RUNNING_TONE_HZ, running_start(time, mode), time[-1]), figures
+    time, difference, start = running_record(folder, mode)
+    return cubic(time, difference, RUNNING_TONE_HZ, start, time[-1]), running_figures(time, difference, start)
 
 
 def model_card(parameters, name="skamix_fit"):

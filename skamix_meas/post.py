@@ -94,27 +94,37 @@ RUNNING_TONE_HZ = 100e3
 RUNNING_SETTLE_S = {"1m": 6e-6, "250k": 14e-6}
 
 
-def running_start(time, mode):
-    """Start of the last whole baseband period of a running record, which must begin after the mode's settle."""
-    if mode not in RUNNING_SETTLE_S:
-        raise MeasurementError(f"running: no mode {mode!r}, expected one of {', '.join(RUNNING_SETTLE_S)}")
-    start = time[-1] - 1 / RUNNING_TONE_HZ
-    if start < RUNNING_SETTLE_S[mode] * (1 - 1e-9):
-        raise MeasurementError(f"running: the record ends at {time[-1]:g} s, before the settle of "
-                               f"{RUNNING_SETTLE_S[mode]:g} s and one period")
+def last_periods(time, frequency, periods, settle, name):
+    """Start of the record's last whole periods of frequency, which must begin after the settle."""
+    start = time[-1] - periods / frequency
+    if start < settle * (1 - 1e-9):
+        raise MeasurementError(f"{name}: the record ends at {time[-1]:g} s, before the settle of "
+                               f"{settle:g} s and {periods} period(s)")
     return start
 
 
-def running(folder, mode):
-    """THD of the 100 kHz baseband over the last whole period of the record, after the mode's settle."""
-    table = read_table(folder / "running.txt")
-    time, difference = table["time"], table["v(outp)"] - table["v(outn)"]
-    start = running_start(time, mode)
+def running_record(folder, mode):
+    """(time, difference, start) of a running record, start being its last whole baseband period."""
+    if mode not in RUNNING_SETTLE_S:
+        raise MeasurementError(f"running: no mode {mode!r}, expected one of {', '.join(RUNNING_SETTLE_S)}")
+    table = read_table(Path(folder) / "running.txt")
+    time = table["time"]
+    return time, table["v(outp)"] - table["v(outn)"], last_periods(time, RUNNING_TONE_HZ, 1, RUNNING_SETTLE_S[mode],
+                                                                    "running")
+
+
+def running_figures(time, difference, start):
+    """THD, third harmonic and amplitude of the 100 kHz baseband over one period from start."""
     figures = {"thd_dbc": thd_dbc(time, difference, RUNNING_TONE_HZ, start, 1, points_per_period=4096),
                "hd3_dbc": thd_dbc(time, difference, RUNNING_TONE_HZ, start, 1, [3], points_per_period=4096)}
     ((amplitude, _),) = phasor_fit(time, difference, [RUNNING_TONE_HZ], start, time[-1])
     figures["baseband_mv"] = amplitude * 1e3
     return figures
+
+
+def running(folder, mode):
+    """THD of the 100 kHz baseband over the last whole period of the record, after the mode's settle."""
+    return running_figures(*running_record(folder, mode))
 
 
 EDGE_SETTLE_S = 6e-6
@@ -129,10 +139,7 @@ def running_edge(folder):
     """
     table = read_table(folder / "running.txt")
     time, difference = table["time"], table["v(outp)"] - table["v(outn)"]
-    start = time[-1] - EDGE_PERIODS / BASEBAND_HZ
-    if start < EDGE_SETTLE_S * (1 - 1e-9):
-        raise MeasurementError(f"running_edge: the record ends at {time[-1]:g} s, before the settle of "
-                               f"{EDGE_SETTLE_S:g} s and {EDGE_PERIODS} periods")
+    start = last_periods(time, BASEBAND_HZ, EDGE_PERIODS, EDGE_SETTLE_S, "running_edge")
     ((amplitude, _),) = phasor_fit(time, difference, [BASEBAND_HZ], start, time[-1])
     return {"hd3_dbc": thd_dbc(time, difference, BASEBAND_HZ, start, EDGE_PERIODS, [3], points_per_period=1024),
             "baseband_mv": amplitude * 1e3}
