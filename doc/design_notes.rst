@@ -461,3 +461,13 @@ With the first-cut R2 of 12k and the 200 uA, 32 um class-A stage, the same copy 
 so the -70 dBc stretch row is met, and -68.5 dBc at the crossing of ff, 1.08 V and 105 C. The power
 at tt is 1.99 mW in the 1 MHz mode and 1.04 mW in the 250 kHz mode, 0.51 and 0.16 mW under the
 specification's limits (all from ``signoff run`` at commit 7e2ff69, OTA and CMFB extracted).
+
+Model THD 9 dB high on the running benches
+------------------------------------------
+
+The first model bench with the running decks (tt, ``signoff sim``) read -76.5 dBc of model THD
+in the 1 MHz mode against -85.7 dBc on the transistors. The model's sequence-weighted sum stepped
+at every sequence edge, and at the running decks' 1 ns maximum step the integration error of
+those steps landed at every harmonic of the baseband near -85 dBc. The sum now reaches the biquad
+through a pole at 1.6 GHz (parameter tsum, 0.1 ns), which puts the error near -117 dBc in the
+1 MHz mode and -124 dBc in the 250 kHz mode and moves the beam amplitude by less than 0.001 dB.
