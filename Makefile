@@ -1,5 +1,5 @@
 CELLS = commutators commutators_iq ota cmfb fbnet bias
-DRAWN = ota cmfb commutators commutators_iq
+DRAWN = ota cmfb commutators commutators_iq bias fbnet
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -13,6 +13,6 @@
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 0.2n 6u 0 1n
+tran 0.2n 4u 0 1n
 wrdata beam.txt v(outp) v(outn)
 .endc

@@ -29,8 +29,8 @@ xcm outp outn vcm cmc vbn vdd 0 cmfb
 * switches sit at the summing nodes and add less than 0.1 degree here
 xr2p outp sumn 0 rsil w=1e-6 l=1747e-6 m=1 b=0
 xr2n outn sump 0 rsil w=1e-6 l=1747e-6 m=1 b=0
-xc1a sump sumn cap_cmim w=50e-6 l=50e-6 m={5+24*(1-fast)}
-xc1b sumn sump cap_cmim w=50e-6 l=50e-6 m={5+24*(1-fast)}
+xc1a sump sumn cap_cmim w=40e-6 l=50e-6 m={8+30*(1-fast)}
+xc1b sumn sump cap_cmim w=40e-6 l=50e-6 m={8+30*(1-fast)}
 
 * eight input resistors a side, each from its 500 ohm source at 0.3 V
 vin_cm incm 0 0.3

@@ -9,10 +9,10 @@
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 0.2n 6u 0 1n
+tran 0.2n 4u 0 1n
 wrdata phase_0.txt v(outp) v(outn)
 alterparam sd0=5n
 reset
-tran 0.2n 6u 0 1n
+tran 0.2n 4u 0 1n
 wrdata phase_1.txt v(outp) v(outn)
 .endc

@@ -10,10 +10,10 @@
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 0.2n 6u 0 1n
+tran 0.2n 4u 0 1n
 wrdata summation_1.txt v(outp) v(outn)
 alterparam rest=1
 reset
-tran 0.2n 6u 0 1n
+tran 0.2n 4u 0 1n
 wrdata summation_8.txt v(outp) v(outn)
 .endc

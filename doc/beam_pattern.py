@@ -223,7 +223,7 @@ def main(argv):
     lines = [f"# beam pattern of the Verilog-A model: written by doc/beam_pattern.py ({arguments.command}),", *origin,
              f"# {runs} model runs, {cpu['single']:.1f} s CPU ({cpu['single'] / runs:.2f} s a run), and"
              f" {fits:.1f} s for the fits of both tables;"
-             f" the model bench's 6 us beam run at tt took {bench['transistor_cpu_s']:.1f} s CPU on transistors"
+             f" the model bench's 4 us beam run at tt took {bench['transistor_cpu_s']:.1f} s CPU on transistors"
              f" and {bench['model_cpu_s']:.2f} s on the model", *failed,
              "step  delay_ns  amplitude_1m_mv  pattern_1m_db  amplitude_250k_mv  pattern_250k_db  ideal_db"]
     single, pattern = amplitudes["single"], patterns["single"]
@@ -239,7 +239,7 @@ def main(argv):
              "# Q sequences a quarter period ahead of the I ones; I + jQ at +500 kHz against the largest of its mode,"
              " and image rejection, I + jQ at +500 kHz over I + jQ at -500 kHz",
              f"# {runs} runs of the pair, {cpu['iq']:.1f} s CPU ({cpu['iq'] / runs:.2f} s a run), and"
-             f" {fits:.1f} s for the fits of both tables; the model bench's 6 us run of the pair at tt took"
+             f" {fits:.1f} s for the fits of both tables; the model bench's 4 us run of the pair at tt took"
              f" {bench['model_iq_cpu_s']:.2f} s CPU", *failed,
              "step  delay_ns  iq_amplitude_1m_mv  iq_pattern_1m_db  rejection_1m_db  iq_amplitude_250k_mv"
              "  iq_pattern_250k_db  rejection_250k_db  ideal_db"]
@@ -253,7 +253,7 @@ def main(argv):
     iq_plot(steps, pattern, rejections, ideal, arguments.out / "beam_pattern_iq.png")
 
     print(f"sweep: {runs} runs of the model, {cpu['single']:.1f} s CPU, and {runs} of the pair, {cpu['iq']:.1f} s CPU,"
-          f" {fits:.1f} s for the fits; the same 6 us beam point at tt: {bench['transistor_cpu_s']:.1f} s CPU on"
+          f" {fits:.1f} s for the fits; the same 4 us beam point at tt: {bench['transistor_cpu_s']:.1f} s CPU on"
           f" transistors, {bench['model_cpu_s']:.2f} s on the model")
     for failure in failures:
         print(f"failed: {failure}", file=sys.stderr)

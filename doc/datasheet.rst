@@ -206,6 +206,29 @@ extracted) the running benches read -76.12 dBc in the 1 MHz mode and -74.55 dBc 
 mode at their worst corner, ss_hot, and -89.13 and -78.93 dBc at tt. The band edge reads -65.56 dBc
 at worst (ss_cold) and -66.88 dBc at tt, where the first cut read -55.5 dBc.
 
+Out-of-band products
+--------------------
+
+The commutators mix each echo with the odd harmonics of its sequence, so the output carries,
+besides the baseband fb = |fin - fseq|, images near the even harmonics of the sequence: first at
+2 fseq - fb and 2 fseq + fb (9.9 and 10.1 MHz for fin = 5.1 MHz and fseq = 5 MHz), then near
+4 fseq and 6 fseq. The second-order filter takes only about 40 dB off a product a decade above
+its cutoff, so the 1 MHz mode passes these images at a few percent of the baseband. The running
+benches print the largest line above the mode's band (1 MHz or 250 kHz, up to 50 MHz) against the
+100 kHz baseband over the same last period as their THD, and its frequency (stretch rows
+``out_of_band_1m`` and ``out_of_band_250k``, every corner).
+
+@OUT_OF_BAND@
+
+A sub-Nyquist ADC that samples the output at fs folds a line at f onto the distance from f to the
+nearest multiple of fs. The first images fill 2 fseq - B to 2 fseq + B for a band B, so they stay
+out of the band when every multiple of fs lies more than 2 B from 2 fseq (and fs exceeds 2 B).
+For fseq = 5 MHz that leaves, in the 1 MHz mode, fs from 6 to 8 MS/s or above 12 MS/s, and in the
+250 kHz mode, among others, 2.1 to 2.375, 2.625 to 3.17, 3.5 to 4.75 and 5.25 to 9.5 MS/s or
+above 10.5 MS/s (bounds excluded). A rate that divides 2 fseq, such as 2, 2.5 or 5 MS/s, folds
+10.1 MHz onto 100 kHz in either mode. The rule moves with fseq, and the images near 4 fseq, some
+18 dB lower, set the next limit.
+
 Operating point
 ---------------
 
@@ -254,12 +277,15 @@ The ``model`` bench fits the parameters at each corner to block runs of the circ
 project's own decks: G, fn and Q from the response bench's ``.ac`` over the passband, en and ef
 from the noise bench's spectra in both modes (less what the bench's 500 ohm sources give through
 the model), so that the model's integrated noise equals the circuit's from 1 kHz to 30 kHz and
-from 1 kHz to 1 MHz, and a3 from the third harmonic of the running benches, where the product's
-full-scale distortion is. Its sign follows the harmonic's phase, negative where the circuit
-expands. The bench then runs the beam bench's stimulus on the circuit and on the model and prints
+from 1 kHz to 1 MHz, and a3 from the third harmonic of the THD benches (100 kHz, sequences held,
+0.8 Vpp out). Its sign follows the harmonic's phase, negative where the circuit expands. The
+running benches would give the product's own full-scale distortion, but they cost a CI run two
+transistor records of 16 and 24 us a corner, and the held record reads within 1 dB of the running
+one in the 250 kHz mode and up to 6 dB above it in the 1 MHz mode, so the model's THD errs high.
+The bench then runs the beam bench's stimulus on the circuit and on the model and prints
 ``amplitude_error_db``, the magnitude of 20 log10 of the ratio of the two 500 kHz baseband
 amplitudes (row ``model_agreement``, at most 0.3 dB), and runs both running benches on the model
-to print its THD beside the circuit's. The fitted Q has a window of its own in both modes (rows
+to print its THD, which rows ``thd_running_1m`` and ``thd_running_250k`` give for the circuit. The fitted Q has a window of its own in both modes (rows
 ``model_q_1m`` and ``model_q_250k``), so a circuit fault that moves the filter moves a figure of
 the model. Those rows read the bench ``model_filter`` (``python3 -m skamix_meas.model filter``),
 which fits the same biquad to the response run alone, so that the planted fault reruns a run of
@@ -532,8 +558,9 @@ not drawn, so their wiring is an estimate.
 
 The model is fitted over the passband of each mode. It leaves out the commutators' finite edges
 and the summing-node ripple, and its noise acts in ``.noise`` only, because ngspice's devices
-are silent in transient. Its cubic term reproduces the third harmonic of the 100 kHz baseband, so
-it does not reproduce the larger third harmonic at the band edge. In the 250 kHz mode the 500 kHz baseband of the beam stimulus lies
+are silent in transient. Its cubic term reproduces the third harmonic of the 100 kHz baseband
+with the sequences held, so it reads high against the running circuit in the 1 MHz mode and does
+not reproduce the larger third harmonic at the band edge. In the 250 kHz mode the 500 kHz baseband of the beam stimulus lies
 above the passband, where the fitted biquad reads 0.25 dB above the circuit (response at tt), so
 the model's absolute amplitude there is less certain than its pattern.
 

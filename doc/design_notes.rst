@@ -574,3 +574,33 @@ Fix: ``layout/merge_fingers.py`` drops resistors whose terminals all sit on one 
 The same sample then converged by gmin stepping in 12 s of CPU, and all 30 samples ran in
 1 min 44 s on five cores. A nodeset of the outputs and summing nodes also converged (6 s), and
 KLU as well (12 s); neither was needed once the dummies were gone.
+
+Headroom bench lost its load-line probe
+---------------------------------------
+
+With the bias block extracted, ``benches/headroom.sp`` stopped at its probe of the load diode's
+drain current (``@n.xdut.xcore.xbias.xpo...[ids]``), because Magic numbers the extracted devices
+afresh, and every headroom row went unmeasured. Fix: the bench holds a kit copy of the diode
+(144/4 um, 18 fingers) with its gate and drain driven to the drawn diode's voltage, and prints the
+copy's current. At tt it reads 21.849 uA, as the schematic's own device did.
+
+Co-simulation at a 4 ns largest step
+------------------------------------
+
+To save CPU time the iq bench was tried with a 4 ns largest step (scratch copy at tt of the CI run
+of fa6f0c4). The Icarus shim printed 33 "time reversal" errors within the first microsecond,
+because the generator's outputs are delayed by 2 ns, which no longer exceeds the largest step.
+The bench keeps 1 ns. The same copy at 1 ns ran 741 s of CPU with the figures of the CI run.
+
+Bias lines over their ratios by design
+--------------------------------------
+
+The new bench of the drawn bias block (``core_bias``) drives kit copies of each line's load at the
+voltage of the diode that it mirrors, and reads the lines -8 to +30 % off their design ratios over
+the corners, the schematic alike. The source line of the 250 kHz mode is highest (14.6 % at tt,
+29.7 % at ff_cold), because nx and nx2 (1 um long) work at 0.39 V and 0.67 V of drain voltage at
+tt, and the load line is 5.4 % high, because no's drain sits at 0.75 V against nref's 0.48 V.
+The block was drawn at the schematic's sizes, so these stand. The row's window (-25 to +50 %)
+holds the spread and catches a lost finger of any two-finger device, of the mode switch or of
+pns. A lost finger of the wide mirrors (pt, px, pnt, nsk, po) moves a line by 6 to 25 % only, and
+lvs catches it instead (scratch copies with one finger of nmb and of po removed both failed lvs).

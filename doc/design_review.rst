@@ -370,7 +370,7 @@ fixes and the rework that they brought (B1 to B4 below) are in the design notes.
        THD limit in both modes.
      - ``running_1m`` and ``running_250k`` (rows ``thd_running_1m`` and ``thd_running_250k``,
        -60 dBc, every corner, stretch rows at -70 dBc); ``running_edge`` (``hd3_dbc`` at
-       500 kHz, stretch row); the model's cubic term from the running benches.
+       500 kHz, stretch row).
    * - G2
      - The recorded reason for missing 69 dB (pair current alone) does not hold: 1/f noise alone
        is above what 69 dB leaves for the transistors.

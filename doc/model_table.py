@@ -34,15 +34,15 @@ FIGURES = [
     ("model_noise_uv", "output noise 1 kHz to 1 MHz, model", "uV"),
     ("noise_low_uv", "output noise 1 kHz to 30 kHz, transistors", "uV"),
     ("model_noise_low_uv", "output noise 1 kHz to 30 kHz, model", "uV"),
-    ("running_thd_1m_dbc", "THD with the sequences running, 1 MHz mode, transistors", "dBc"),
+    ("held_thd_1m_dbc", "THD with the sequences held, 1 MHz mode, transistors", "dBc"),
     ("model_running_thd_1m_dbc", "THD with the sequences running, 1 MHz mode, model", "dBc"),
-    ("running_thd_250k_dbc", "THD with the sequences running, 250 kHz mode, transistors", "dBc"),
+    ("held_thd_250k_dbc", "THD with the sequences held, 250 kHz mode, transistors", "dBc"),
     ("model_running_thd_250k_dbc", "THD with the sequences running, 250 kHz mode, model", "dBc"),
     ("transistor_mv", "beam baseband amplitude, transistors", "mV"),
     ("model_mv", "beam baseband amplitude, model", "mV"),
     ("amplitude_error_db", "amplitude error", "dB"),
-    ("transistor_cpu_s", "CPU time of the 6 us beam run, transistors", "s"),
-    ("model_cpu_s", "CPU time of the 6 us beam run, model", "s"),
+    ("transistor_cpu_s", "CPU time of the 4 us beam run, transistors", "s"),
+    ("model_cpu_s", "CPU time of the 4 us beam run, model", "s"),
 ]
 
 
@@ -57,11 +57,13 @@ def page(spec, run, corners):
              "en and the 1/f density ef at 1 kHz are fitted to the circuit's noise spectra in both switch",
              "states, less what the bench's own 500 ohm sources give through the model, so that the model's",
              "integrated output noise equals the circuit's from 1 kHz to 30 kHz and from 1 kHz to 1 MHz. The",
-             "cubic coefficient a3 is fitted to the third harmonic of the running benches (5.1 MHz on all",
-             "eight channels against 5 MHz sequences, 100 kHz baseband), over the last 10 us of the record",
-             "after the settle of each mode, and is negative where the circuit expands. The bench then runs the",
-             "model and the circuit on the beam stimulus and on both running benches. The circuit has its",
-             "OTA and CMFB extracted.", "",
+             "cubic coefficient a3 is fitted to the third harmonic of the THD benches (100 kHz on all eight",
+             "channels with the sequences held, 0.8 Vpp out), over the two periods that those benches measure,",
+             "and is negative where the circuit expands. That record costs far less CPU time than a running",
+             "bench, and its THD reads up to 6 dB above the running figure, so the model's THD on the running",
+             "stimulus errs high. The bench then runs the model and the circuit on the beam stimulus, and the",
+             "model alone on both running benches, whose transistor figures are the rows thd_running_1m and",
+             "thd_running_250k of the same run. Every leaf of the circuit is extracted.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - unit"]
     lines += [f"     - {corner}" for corner in corners]
     for name, label, unit in FIGURES:

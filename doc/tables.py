@@ -57,13 +57,13 @@ SUMMARY = [
 PLACES = {"seqgen_bench": "RTL, Icarus", "seqgen_reset": "RTL, Icarus", "seqgen_route": "routed",
           "seqgen_setup": "routed, both corners", "seqgen_hold": "routed, both corners"}
 
-VIEW = ("the commutator arrays, OTA and CMFB extracted from their layouts (Magic, parallel fingers merged, "
-        "capacitors under 0.5 fF folded to ground) and the feedback network and bias block from their schematics")
+VIEW = ("the commutator arrays, OTA, CMFB, feedback network and bias block extracted from their layouts (Magic, "
+        "parallel fingers merged, capacitors under 0.5 fF folded to ground)")
 
 # view of each bench's figures in the full table; every other bench simulates the circuit as VIEW says
 VIEWS = {"model": "model and transistors", "seqgen": "RTL, Icarus", "seqgen_flow": "routed, OpenROAD",
          "iq": "extracted I/Q pair with the RTL in Icarus", "iq_match": "extracted I/Q pair"}
-CIRCUIT_VIEW = "extracted commutators, OTA and CMFB"
+CIRCUIT_VIEW = "extracted core"
 
 
 def read(path):
@@ -107,13 +107,47 @@ def summary(values, units, run):
     return "\n".join(lines)
 
 
+# the thin margins that the drawn leaves' parasitics eat into (dynamic range at ss_hot, gain at ss_cold_bcs)
+MARGINS = ["dynamic_range", "gain_1m", "model_q_1m", "q_1m", "pm_dm_1m", "pm_dm_250k", "pm_cm_1m", "pm_cm_250k"]
+
+
+def margins(values, units, rows, run):
+    """Each row's worst value against its nearer limit, and the room left."""
+    lines = ["Margins", "-------", "",
+             f"The rows whose margins the parasitics of the drawn leaves take, worst over the corners of {run}.",
+             "A row with no limit prints its range.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - row", "     - limit", "     - worst", "     - where", "     - margin"]
+    for name in MARGINS:
+        if name not in rows:
+            raise MeasurementError(f"margins: row {name} is not in the configuration")
+        found = [(value, corner) for corner, numbers in values.get(name, {}).items() for value in numbers]
+        if not found:
+            lines += [f"   * - {name}", "     - -", "     - not run", "     - -", "     - -"]
+            continue
+        unit = units.get(name, "")
+        low, high = rows[name].get("min"), rows[name].get("max")
+        if low is None and high is None:
+            low_end, high_end = min(found), max(found)
+            lines += [f"   * - {name}", "     - none", f"     - {low_end[0]:.4g} to {high_end[0]:.4g} {unit}".rstrip(),
+                      f"     - {low_end[1]}, {high_end[1]}", "     - -"]
+            continue
+        room = [(value - low, value, corner) for value, corner in found if low is not None]
+        room += [(high - value, value, corner) for value, corner in found if high is not None]
+        left, value, corner = min(room)
+        limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
+        lines += [f"   * - {name}", f"     - {limit} {unit}".rstrip(), f"     - {value:.4g} {unit}".rstrip(),
+                  f"     - {corner}", f"     - {left:.3g} {unit}".rstrip()]
+    return "\n".join(lines) + "\n"
+
+
 def full(values, units, run, corners, benches):
     lines = [f".. results: written by doc/tables.py from {run}; do not edit by hand", "",
              "Results by corner", "-----------------", "",
              f"Every figure below comes from {run}. The circuit's benches simulate {VIEW}.",
              "signoff's own report labels these figures 'on the schematic'; the cells file that the runs",
              "simulate (for example ``build/signoff/skamix/spec/thd_250k/tt/cells.spice``) holds the",
-             "extracted commutator arrays, OTA and CMFB. Noise is an",
+             "extracted netlists of all five leaves. Noise is an",
              "estimate from ``.noise`` in the two frozen switch states. Where a bench prints one value a",
              "mode or a switch position, the cell lists them in that order. The offset rows give the mean",
              "less and plus three sigma of 30 mismatch samples at tt. ss_cold_bcs is the project's corner at",
@@ -144,6 +178,7 @@ def main(argv, root=ROOT, config=CONFIG):
         values, units = read(argv[1])
         rows, corners = read_config(config)
         page = full(values, units, argv[2], list(corners), {name: bench_of(row) for name, row in rows.items()})
+        page += "\n" + margins(values, units, rows, argv[2])
     except MeasurementError as error:
         print(f"doc/tables.py: {error}", file=sys.stderr)
         return 1

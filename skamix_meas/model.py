@@ -3,7 +3,7 @@
 Run as `python3 -m skamix_meas.model` from the project root (`... model filter` fits only the biquad to
 the response bench), as signoff's command bench `model`, with
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. The block runs are the project's own decks
-(response, noise, running_1m, running_250k, beam) with their includes pointed at this corner's netlists,
+(response, noise, thd_1m, thd_250k, beam) with their includes pointed at this corner's netlists,
 each in a folder of its own under SIGNOFF_DIR. The fitted card also drives the model pair of the I/Q top
 level (netlist/skamix_iq_model.spice) on the beam stimulus with quadrature sequences.
 """
@@ -22,17 +22,17 @@ from .figures import ratio_db, wrap_deg
 from .iq import complex_baseband
 from .ngspice import read_table
 from .noise import integrate
-from .post import (BASEBAND_HZ, RUNNING_TONE_HZ, TONE_HZ, baseband, ideal_baseband, running, running_figures,
-                   running_record)
+from .post import (BASEBAND_HZ, THD_PERIODS, THD_START_S, THD_TONE_HZ, TONE_HZ, WINDOW, baseband, held_record,
+                   ideal_baseband, running)
 from .response import biquad, cutoff
-from .spectrum import phasor_fit
+from .spectrum import phasor_fit, thd_dbc
 
 ROOT = Path(__file__).resolve().parent.parent
 MODES = {"1m": 1, "250k": 0}
 NOISE_BAND = (1e3, 1e6)
 LOW_BAND = (1e3, 30e3)
 FLICKER_HZ = 1e3
-BEAM_WINDOW = (2e-6, 6e-6)
+BEAM_WINDOW = WINDOW
 INCLUDES = {"../netlist/skamix.spice": "netlist", "fixture.spice": "fixture", "dut.spice": "dut"}
 CHANNELS = 8
 STEP_S = 5e-9
@@ -203,10 +203,13 @@ def cubic(time, output, tone, start, stop):
     return sign * 4 * third / amplitude ** 3
 
 
-def running_cubic(folder, mode):
-    """(a3, figures) of a running-sequence record: a3 over the window that post.running measures, and its figures."""
-    time, difference, start = running_record(folder, mode)
-    return cubic(time, difference, RUNNING_TONE_HZ, start, time[-1]), running_figures(time, difference, start)
+def held_cubic(folder):
+    """(a3, hd3_dbc, thd_dbc) of a held-sequence THD record, over the window that post.thd measures."""
+    time, difference = held_record(folder)
+    stop = THD_START_S + THD_PERIODS / THD_TONE_HZ
+    return (cubic(time, difference, THD_TONE_HZ, THD_START_S, stop),
+            thd_dbc(time, difference, THD_TONE_HZ, THD_START_S, THD_PERIODS, [3]),
+            thd_dbc(time, difference, THD_TONE_HZ, THD_START_S, THD_PERIODS))
 
 
 def model_card(parameters, name="skamix_fit"):
@@ -374,7 +377,7 @@ class Bench:
 
     def fit(self):
         self.simulate([("response", self.deck("response"), ["response_1.txt", "response_0.txt"])]
-                      + [(f"running_{mode}", self.deck(f"running_{mode}"), ["running.txt"]) for mode in MODES]
+                      + [(f"thd_{mode}", self.deck(f"thd_{mode}"), ["thd.txt"]) for mode in MODES]
                       + [(f"noise_{mode}", self.deck("noise", overrides={"fast": level}), NOISE_OUTPUTS)
                          for mode, level in MODES.items()]
                       + [("beam", self.deck("beam"), ["beam.txt"])])
@@ -382,9 +385,9 @@ class Bench:
         for mode, level in MODES.items():
             table = self.table("response", f"response_{level}.txt")
             g, fn, q, f3 = fit_response(table["frequency"], table["h"])
-            a3, figures = running_cubic(self.folder / f"running_{mode}", mode)
+            a3, hd3, thd = held_cubic(self.folder / f"thd_{mode}")
             parameters[mode] = {"g": g, "fn": fn, "q": q, "f3": f3, "en": 0.0, "ef": 0.0, "a3": a3,
-                                "hd3": figures["hd3_dbc"], "thd": figures["thd_dbc"]}
+                                "hd3": hd3, "thd": thd}
 
         # the model's inputs carry the 500 ohm sources' own noise, so en and ef take only the rest
         self.write_card(parameters)
@@ -429,7 +432,7 @@ class Bench:
                 figures[f"model_{label}{suffix}_uv"] = self.noise_rms(f"noise_model_{mode}", band) * 1e6
 
         for mode, values in parameters.items():
-            figures[f"running_thd_{mode}_dbc"] = values["thd"]
+            figures[f"held_thd_{mode}_dbc"] = values["thd"]
             figures[f"model_running_thd_{mode}_dbc"] = running(self.folder / f"running_model_{mode}", mode)["thd_dbc"]
         figures["transistor_cpu_s"] = self.cpu["beam"]
         figures["model_cpu_s"] = self.cpu["beam_model"]

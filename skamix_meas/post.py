@@ -20,7 +20,7 @@ from .matching import spread
 from .ngspice import column_at, read_table
 from .noise import integrate
 from .response import biquad, cutoff
-from .spectrum import phasor_fit, thd_dbc
+from .spectrum import largest_above, phasor_fit, thd_dbc
 from .transient import period_mean, settle_time
 
 GAIN = math.pi / 2
@@ -62,10 +62,14 @@ def baseband(path, start, stop):
 
 # benches
 
+# the baseband settles to 0.001 dB in 2 us at every corner, and one 500 kHz period follows
+WINDOW = (2e-6, 4e-6)
+
+
 def beam(folder):
     step = 5e-9
     lags = 4 * step * np.arange(8)
-    amplitude, phase = baseband(folder / "beam.txt", 2e-6, 6e-6)
+    amplitude, phase = baseband(folder / "beam.txt", *WINDOW)
     ideal = ideal_baseband([25e-3] * 8, -360 * TONE_HZ * lags, lags)
     return {"error_db": ratio_db(amplitude, abs(ideal)),
             "phase_error_deg": wrap_deg(phase - math.degrees(np.angle(ideal))),
@@ -73,21 +77,31 @@ def beam(folder):
 
 
 def phase(folder):
-    _, early = baseband(folder / "phase_0.txt", 2e-6, 6e-6)
-    _, late = baseband(folder / "phase_1.txt", 2e-6, 6e-6)
+    _, early = baseband(folder / "phase_0.txt", *WINDOW)
+    _, late = baseband(folder / "phase_1.txt", *WINDOW)
     return {"step_deg": phase_step_deg(early, late)}
 
 
 def summation(folder):
-    one, _ = baseband(folder / "summation_1.txt", 2e-6, 6e-6)
-    eight, _ = baseband(folder / "summation_8.txt", 2e-6, 6e-6)
+    one, _ = baseband(folder / "summation_1.txt", *WINDOW)
+    eight, _ = baseband(folder / "summation_8.txt", *WINDOW)
     return {"error_db": ratio_db(eight, 8 * one), "one_mv": one * 1e3, "eight_mv": eight * 1e3}
 
 
+THD_TONE_HZ = 100e3
+THD_START_S = 20e-6
+THD_PERIODS = 2
+
+
+def held_record(folder):
+    """(time, difference) of a held-sequence THD record."""
+    table = read_table(Path(folder) / "thd.txt")
+    return table["time"], table["v(outp)"] - table["v(outn)"]
+
+
 def thd(folder):
-    table = read_table(folder / "thd.txt")
-    difference = table["v(outp)"] - table["v(outn)"]
-    return {"thd_dbc": thd_dbc(table["time"], difference, 100e3, 20e-6, 2)}
+    time, difference = held_record(folder)
+    return {"thd_dbc": thd_dbc(time, difference, THD_TONE_HZ, THD_START_S, THD_PERIODS)}
 
 
 RUNNING_TONE_HZ = 100e3
@@ -124,9 +138,20 @@ def running_figures(time, difference, start):
     return figures
 
 
+# the ADC's view: lines above each mode's band, up to ten times the sequence frequency
+BAND_HZ = {"1m": 1e6, "250k": 250e3}
+OUT_OF_BAND_CEILING_HZ = 10 * SEQUENCE_HZ
+
+
 def running(folder, mode):
-    """THD of the 100 kHz baseband over the last whole period of the record, after the mode's settle."""
-    return running_figures(*running_record(folder, mode))
+    """THD of the 100 kHz baseband over the last whole period of the record, after the mode's settle,
+    and the largest line above the mode's band against the baseband."""
+    time, difference, start = running_record(folder, mode)
+    figures = running_figures(time, difference, start)
+    level, frequency = largest_above(time, difference, RUNNING_TONE_HZ, start, 1, BAND_HZ[mode],
+                                     OUT_OF_BAND_CEILING_HZ, points_per_period=4096)
+    figures.update(out_of_band_dbc=level, out_of_band_mhz=frequency / 1e6)
+    return figures
 
 
 EDGE_SETTLE_S = 6e-6
@@ -211,12 +236,16 @@ def startup(folder):
     return {"settle_us": figures}
 
 
+# the 1 MHz mode settles to a microvolt in 1 us, the 250 kHz mode in 2 us
+OFFSET_SETTLE_S = {1: 1e-6, 0: 2e-6}
+
+
 def offset(folder):
     figures = {}
     for mode, name in ((1, "vos_1m_mv"), (0, "vos_250k_mv")):
         table = read_table(folder / f"offset_{mode}.txt")
         difference = table["v(outp)"] - table["v(outn)"]
-        figures[name] = period_mean(table["time"], difference, 200e-9, 3e-6, 5) * 1e3
+        figures[name] = period_mean(table["time"], difference, 200e-9, OFFSET_SETTLE_S[mode], 5) * 1e3
     return figures
 
 

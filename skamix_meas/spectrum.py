@@ -53,6 +53,38 @@ def thd_dbc(t, y, fundamental, start, periods, harmonics=range(2, 10), points_pe
     return float(20 * np.log10(rss / carrier))
 
 
+def largest_above(t, y, fundamental, start, periods, floor, ceiling, points_per_period=256):
+    """Return (dbc, frequency) of the largest spectral line in (floor, ceiling] against the fundamental.
+
+    The FFT is over whole periods of the fundamental, so lines fall on its multiples. The ceiling must
+    sit below the grid's Nyquist frequency.
+    """
+    fundamental = checks.number("fundamental", fundamental, positive=True)
+    floor = checks.number("floor", floor, positive=True)
+    ceiling = checks.number("ceiling", ceiling, positive=True)
+    periods = checks.count("periods", periods)
+    points_per_period = checks.count("points_per_period", points_per_period, minimum=3)
+    if not fundamental <= floor < ceiling:
+        raise MeasurementError(f"largest_above: need fundamental <= floor < ceiling, got {fundamental:g}, "
+                               f"{floor:g} and {ceiling:g}")
+    if ceiling >= fundamental * points_per_period / 2:
+        raise MeasurementError(f"largest_above: ceiling {ceiling:g} is at or above Nyquist of a grid of "
+                               f"{points_per_period} points per period; raise points_per_period")
+    _, values = _periods(t, y, fundamental, start, periods, points_per_period)
+    amplitudes = 2 * np.abs(np.fft.rfft(values)) / values.size
+    carrier = amplitudes[periods]
+    if carrier == 0:
+        raise MeasurementError("no fundamental in the window: no level to refer the lines to")
+    frequencies = np.arange(amplitudes.size) * fundamental / periods
+    inside = np.flatnonzero((frequencies > floor * (1 + 1e-9)) & (frequencies <= ceiling * (1 + 1e-9)))
+    if inside.size == 0:
+        raise MeasurementError(f"largest_above: no line between {floor:g} and {ceiling:g}")
+    largest = inside[np.argmax(amplitudes[inside])]
+    if amplitudes[largest] == 0:
+        return -np.inf, float(frequencies[largest])
+    return float(20 * np.log10(amplitudes[largest] / carrier)), float(frequencies[largest])
+
+
 def phasor_fit(t, y, frequencies, start, stop):
     """Return [(amplitude, phase_deg)] per frequency from a time-weighted least-squares fit of DC plus tones.
 

@@ -192,7 +192,7 @@ def test_tables_full_puts_the_project_corner_and_other_conditions_in_their_colum
     text = tables.full(values, units, "run X", ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_bcs"], benches)
     block = text[text.index("   * - thd_250k\n"):].split("   * - ")[1].splitlines()
     # view, unit, then tt, ss_hot, ss_cold (not run), ff_cold, ss_cold_bcs and other conditions (none)
-    assert [line.strip() for line in block] == ["thd_250k", "- extracted commutators, OTA and CMFB", "- dBc", "- -69.7", "- -64.2",
+    assert [line.strip() for line in block] == ["thd_250k", "- extracted core", "- dBc", "- -69.7", "- -64.2",
                                                 "- -", "- -67.4", "- -65", "- -"]
     assert "-63.3 (ff_cold temp=105 vdd=1.08)" in text
 
@@ -204,6 +204,26 @@ def test_tables_full_names_the_view_of_model_and_logic_rows():
     assert "   * - seqgen_setup\n     - routed, OpenROAD\n" in text
     with pytest.raises(MeasurementError):
         tables.full(values, {}, "run X", ["tt"], {"model_agreement": "model"})
+
+
+def margin_block(text, row):
+    return [line.strip() for line in text[text.index(f"   * - {row}\n"):].split("   * - ")[1].splitlines()]
+
+
+def test_tables_margins_take_the_nearer_limit_in_either_order():
+    rows = {name: {"min": 1.0} for name in tables.MARGINS}
+    rows["gain_1m"] = {"min": 1.45, "max": 1.7}
+    rows["q_1m"] = {}
+    for gains in ([1.464, 1.69], [1.69, 1.464]):
+        values = {"gain_1m": {"tt": [gains[0]], "ss_cold_bcs": [gains[1]]}, "q_1m": {"tt": [0.61], "ff_cold": [0.65]}}
+        text = tables.margins(values, {}, rows, "run X")
+        where = "tt" if gains[0] == 1.69 else "ss_cold_bcs"
+        assert margin_block(text, "gain_1m") == ["gain_1m", "- 1.45 to 1.7", "- 1.69", f"- {where}", "- 0.01"]
+        assert margin_block(text, "q_1m") == ["q_1m", "- none", "- 0.61 to 0.65", "- tt, ff_cold", "- -"]
+        assert margin_block(text, "dynamic_range")[2] == "- not run"
+    del rows["pm_dm_1m"]
+    with pytest.raises(MeasurementError):
+        tables.margins(values, {}, rows, "run X")
 
 
 def test_tables_main_fails_on_a_missing_or_garbled_file(tmp_path):

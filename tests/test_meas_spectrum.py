@@ -8,7 +8,7 @@ import pytest
 
 from skamix_meas import MeasurementError
 from skamix_meas.ngspice import read_table
-from skamix_meas.spectrum import phasor_fit, thd_dbc, tone, uniform
+from skamix_meas.spectrum import largest_above, phasor_fit, thd_dbc, tone, uniform
 
 CASES = Path(__file__).parent / "cases"  # meas_rc_tran.dat is written by meas_rc.sp
 FREQUENCY = 1e6
@@ -122,6 +122,52 @@ def test_thd_rejects_short_record():
     t, y = harmonic_record({2: -70})
     with pytest.raises(MeasurementError):
         thd_dbc(t, y, FREQUENCY, 2 * PERIOD, 4)
+
+
+def lines_record(lines):
+    """Return (t, y): 0.4 V at 1 MHz plus a line of each {multiple: dBc}, on a jittered axis."""
+    t = jittered_time(5 * PERIOD, PERIOD / 2000)
+    y = cosine(t, 0.4, 10)
+    for multiple, dbc in lines.items():
+        y = y + cosine(t, 0.4 * 10 ** (dbc / 20), 30 * multiple, multiple * FREQUENCY)
+    return t, y
+
+
+def test_largest_above_finds_the_strongest_line_and_its_frequency():
+    t, y = lines_record({3: -60, 21: -35, 19: -44})
+    level, frequency = largest_above(t, y, FREQUENCY, PERIOD, 4, 2 * FREQUENCY, 40 * FREQUENCY)
+    assert level == pytest.approx(-35, abs=0.05)
+    assert frequency == pytest.approx(21 * FREQUENCY)
+    t, y = lines_record({3: -60, 21: -44, 19: -35})
+    level, frequency = largest_above(t, y, FREQUENCY, PERIOD, 4, 2 * FREQUENCY, 40 * FREQUENCY)
+    assert level == pytest.approx(-35, abs=0.05)
+    assert frequency == pytest.approx(19 * FREQUENCY)
+
+
+def test_largest_above_keeps_to_its_band():
+    t, y = lines_record({2: -20, 21: -50, 45: -30})
+    level, frequency = largest_above(t, y, FREQUENCY, 0, 4, 2 * FREQUENCY, 40 * FREQUENCY)
+    assert (round(level, 1), frequency) == (-50.0, 21 * FREQUENCY)
+    level, frequency = largest_above(t, y, FREQUENCY, 0, 4, FREQUENCY, 40 * FREQUENCY)
+    assert (round(level, 1), frequency) == (-20.0, 2 * FREQUENCY)
+
+
+@pytest.mark.parametrize("floor, ceiling, points_per_period", [
+    (0.5 * FREQUENCY, 40 * FREQUENCY, 256), (40 * FREQUENCY, 2 * FREQUENCY, 256),
+    (2 * FREQUENCY, 128 * FREQUENCY, 256), (2 * FREQUENCY, 2.1 * FREQUENCY, 256), (float("nan"), 40 * FREQUENCY, 256),
+])
+def test_largest_above_rejects_bad_bands(floor, ceiling, points_per_period):
+    t, y = lines_record({21: -35})
+    with pytest.raises(MeasurementError):
+        largest_above(t, y, FREQUENCY, 0, 4, floor, ceiling, points_per_period=points_per_period)
+
+
+def test_largest_above_rejects_short_or_silent_record():
+    t, y = lines_record({21: -35})
+    with pytest.raises(MeasurementError):
+        largest_above(t, y, FREQUENCY, 3 * PERIOD, 4, 2 * FREQUENCY, 40 * FREQUENCY)
+    with pytest.raises(MeasurementError):
+        largest_above(t, 0 * y, FREQUENCY, 0, 4, 2 * FREQUENCY, 40 * FREQUENCY)
 
 
 def two_tone_record():

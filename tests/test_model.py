@@ -196,31 +196,31 @@ def test_cubic_needs_the_window_in_the_record():
         model.cubic(time, distorted(time, 0.02), 100e3, 12e-6, 30e-6)
 
 
-def write_running(folder, time, difference):
+def write_held(folder, time, difference):
     folder.mkdir(exist_ok=True)
     lines = ["time v(outp) v(outn)"] + [f"{t:.12e} {0.6 + d / 2:.12e} {0.6 - d / 2:.12e}" for t, d in zip(time, difference)]
-    (folder / "running.txt").write_text("\n".join(lines) + "\n")
+    (folder / "thd.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_running_cubic_reads_the_last_period_under_the_mixing_ripple(tmp_path):
-    time = np.linspace(0, 24e-6, 48001)
-    ripple = 0.03 * np.cos(2 * np.pi * 10.1e6 * time)
-    early, late = distorted(time, 0.05) + ripple, distorted(time, -0.01) + ripple
-    write_running(tmp_path, time, np.where(time < 14e-6, early, late))
-    a3, figures = model.running_cubic(tmp_path, "250k")
+def test_held_cubic_reads_the_window_of_the_thd_bench(tmp_path):
+    time = np.linspace(0, 40e-6, 8001)
+    early, late = distorted(time, 0.05), distorted(time, -0.01)
+    write_held(tmp_path, time, np.where(time < 20e-6, early, late))
+    a3, hd3, thd = model.held_cubic(tmp_path)
     assert a3 == pytest.approx(-0.01, rel=2e-3)
-    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.01 * 0.4 ** 2 / 4), abs=0.05)
-    write_running(tmp_path, time, np.where(time < 14e-6, late, early))
-    assert model.running_cubic(tmp_path, "250k")[0] == pytest.approx(0.05, rel=2e-3)
+    assert hd3 == pytest.approx(20 * math.log10(0.01 * 0.4 ** 2 / 4), abs=0.05)
+    assert thd == pytest.approx(hd3, abs=0.01)
+    write_held(tmp_path, time, np.where(time < 20e-6, late, early))
+    assert model.held_cubic(tmp_path)[0] == pytest.approx(0.05, rel=2e-3)
 
 
-def test_running_cubic_fails_on_a_short_or_missing_record(tmp_path):
-    time = np.linspace(0, 15e-6, 30001)
-    write_running(tmp_path / "short", time, distorted(time, 0.02))
+def test_held_cubic_fails_on_a_short_or_missing_record(tmp_path):
+    time = np.linspace(0, 35e-6, 7001)
+    write_held(tmp_path / "short", time, distorted(time, 0.02))
     with pytest.raises(MeasurementError):
-        model.running_cubic(tmp_path / "short", "1m")
+        model.held_cubic(tmp_path / "short")
     with pytest.raises(MeasurementError, match="no such file"):
-        model.running_cubic(tmp_path / "missing", "1m")
+        model.held_cubic(tmp_path / "missing")
 
 
 def test_model_card_names_both_modes():

@@ -128,6 +128,18 @@ def test_offset_sign_and_modes(tmp_path):
     assert figures["vos_250k_mv"] == pytest.approx(-30, abs=0.01)
 
 
+def test_offset_reads_each_mode_after_its_own_settle(tmp_path):
+    short, long = np.linspace(0, 2e-6, 20001), np.linspace(0, 3e-6, 30001)
+    write_outputs(tmp_path / "offset_1.txt", short, np.where(short < 1e-6, 0.5, 0.012))
+    write_outputs(tmp_path / "offset_0.txt", long, np.where(long < 2e-6, 0.5, -0.030))
+    figures = post.offset(tmp_path)
+    assert figures["vos_1m_mv"] == pytest.approx(12, abs=0.05)
+    assert figures["vos_250k_mv"] == pytest.approx(-30, abs=0.05)
+    write_outputs(tmp_path / "offset_0.txt", short, np.where(short < 1e-6, 0.5, -0.030))
+    with pytest.raises(MeasurementError):
+        post.offset(tmp_path)
+
+
 def test_power_average(tmp_path):
     time = np.linspace(0, 3e-6, 30001)
     write_table(tmp_path / "power_1.txt", {"time": time, "supply": 1.8e-3 + 0.5e-3 * np.sin(2 * np.pi * 5e6 * time)})
@@ -230,6 +242,25 @@ def test_running_record_shorter_than_the_settle_fails(tmp_path):
         post.running(tmp_path, "250k")
     with pytest.raises(MeasurementError, match="mode"):
         post.running(tmp_path, "2m")
+
+
+def test_running_reads_the_largest_line_above_the_band(tmp_path):
+    time = np.linspace(0, 16e-6, 64001)
+    write_outputs(tmp_path / "running.txt", time, running_record(time, -70.0) + tone(time, 0.4 * 10 ** -2.2, 0, 9.9e6))
+    figures = post.running(tmp_path, "1m")
+    assert figures["out_of_band_dbc"] == pytest.approx(20 * math.log10(0.03 / 0.4), abs=0.1)
+    assert figures["out_of_band_mhz"] == pytest.approx(10.1)
+    write_outputs(tmp_path / "running.txt", time, running_record(time, -70.0) + tone(time, 0.4 * 10 ** -1.0, 0, 9.9e6))
+    figures = post.running(tmp_path, "1m")
+    assert figures["out_of_band_dbc"] == pytest.approx(-20.0, abs=0.1)
+    assert figures["out_of_band_mhz"] == pytest.approx(9.9)
+
+
+def test_running_band_follows_the_mode(tmp_path):
+    time = np.linspace(0, 24e-6, 96001)
+    write_outputs(tmp_path / "running.txt", time, running_record(time, -20.0))
+    assert post.running(tmp_path, "250k")["out_of_band_mhz"] == pytest.approx(0.3)
+    assert post.running(tmp_path, "1m")["out_of_band_mhz"] == pytest.approx(10.1)
 
 
 def edge_record(time, third_dbc, fourth_dbc=-70.0):

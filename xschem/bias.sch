@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {20 uA reference diode} -100 672 0 0 0.25 0.25 {}
+T {nref, the mode legs, no, nx and nx2
+in two fingers each, mirrored about
+the axis of the layout} -100 712 0 0 0.25 0.25 {}
 T {13 uA always} 260 672 0 0 0.25 0.25 {}
 T {27 uA more in the fast mode} 620 672 0 0 0.25 0.25 {}
 T {mode switch, cuts the input stage
@@ -30,7 +33,6 @@ vbnc near 0.55 V, fa sits about
 T {output load line, 4 um like the
 loads, 1:10, fixed in both modes} 2780 72 0 0 0.25 0.25 {}
 T {20 uA in both modes} 2780 672 0 0 0.25 0.25 {}
-T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 600 -60 600 {lab=ibias}
 N 20 570 20 550 {lab=ibias}
 N 20 630 20 650 {lab=vss}
@@ -95,26 +97,10 @@ N 2860 0 2820 0 {lab=vbpo}
 N 2900 30 2900 50 {lab=vbpo}
 N 2900 -30 2900 -50 {lab=vdd}
 N 2900 0 2900 -30 {lab=vdd}
-N 0 890 0 870 {lab=vbpt}
-N 0 950 0 970 {lab=vss}
-N 120 890 120 870 {lab=vbps}
-N 120 950 120 970 {lab=vss}
-N 240 890 240 870 {lab=vbpo}
-N 240 950 240 970 {lab=vss}
-N 360 890 360 870 {lab=vbn}
-N 360 950 360 970 {lab=vss}
-N 480 890 480 870 {lab=vbnc}
-N 480 950 480 970 {lab=vss}
-N 720 890 720 870 {lab=pb}
-N 720 950 720 970 {lab=vss}
-N 840 890 840 870 {lab=nx}
-N 840 950 840 970 {lab=vss}
 N 1780 400 1740 400 {lab=vbnc}
 N 1820 370 1820 350 {lab=vbn}
 N 1820 430 1820 450 {lab=nskd}
 N 1820 400 1860 400 {lab=vss}
-N 960 890 960 870 {lab=nskd}
-N 960 950 960 970 {lab=vss}
 C {devices/ipin.sym} -340 0 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -340 40 0 0 {name=p2 lab=mode}
 C {devices/opin.sym} -340 80 0 0 {name=p3 lab=vbpt}
@@ -127,11 +113,11 @@ C {devices/iopin.sym} -340 360 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=nref
 l=2u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=1.36p ad=1.36p ps=9.36u pd=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -60 600 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 550 2 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -139,11 +125,11 @@ C {devices/lab_pin.sym} 20 650 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=nma
 l=2u
 w=2.6u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.884p ad=0.884p ps=5.88u pd=5.88u
+as=0.884p ad=0.884p ps=6.56u pd=6.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l4 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 380 550 2 0 {name=l5 sig_type=std_logic lab=vbpt}
@@ -151,11 +137,11 @@ C {devices/lab_pin.sym} 380 650 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=nmb
 l=2u
 w=5.4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.836p ad=1.836p ps=11.48u pd=11.48u
+as=1.836p ad=1.836p ps=12.16u pd=12.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 660 600 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 740 550 2 0 {name=l8 sig_type=std_logic lab=pb}
@@ -200,11 +186,11 @@ C {devices/lab_pin.sym} 1100 -50 2 0 {name=l19 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 600 0 0 {name=nx
 l=1u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=1.36p ad=1.36p ps=9.36u pd=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l20 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 1100 550 2 0 {name=l21 sig_type=std_logic lab=nx}
@@ -212,11 +198,11 @@ C {devices/lab_pin.sym} 1100 650 2 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=nx2
 l=1u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=1.36p ad=1.36p ps=9.36u pd=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l23 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 1460 550 2 0 {name=l24 sig_type=std_logic lab=vbps}
@@ -296,11 +282,11 @@ C {devices/lab_pin.sym} 2540 650 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 600 0 0 {name=no
 l=2u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+as=1.36p ad=1.36p ps=9.36u pd=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2820 600 0 0 {name=l44 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2900 550 2 0 {name=l45 sig_type=std_logic lab=vbpo}
@@ -317,41 +303,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l47 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 50 2 0 {name=l48 sig_type=std_logic lab=vbpo}
 C {devices/lab_pin.sym} 2900 -50 2 0 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 0 920 0 0 {name=CW1
-m=1
-value=30f}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l56 sig_type=std_logic lab=vbpt}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 120 920 0 0 {name=CW2
-m=1
-value=30f}
-C {devices/lab_pin.sym} 120 870 0 0 {name=l58 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 120 970 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 240 920 0 0 {name=CW3
-m=1
-value=30f}
-C {devices/lab_pin.sym} 240 870 0 0 {name=l60 sig_type=std_logic lab=vbpo}
-C {devices/lab_pin.sym} 240 970 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 360 920 0 0 {name=CW4
-m=1
-value=30f}
-C {devices/lab_pin.sym} 360 870 0 0 {name=l62 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 360 970 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 480 920 0 0 {name=CW5
-m=1
-value=30f}
-C {devices/lab_pin.sym} 480 870 0 0 {name=l64 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 480 970 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 720 920 0 0 {name=CW7
-m=1
-value=10f}
-C {devices/lab_pin.sym} 720 870 0 0 {name=l68 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 720 970 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 840 920 0 0 {name=CW8
-m=1
-value=10f}
-C {devices/lab_pin.sym} 840 870 0 0 {name=l70 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 840 970 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=nskc
 l=0.5u
 w=24u
@@ -365,8 +316,3 @@ C {devices/lab_pin.sym} 1740 400 0 0 {name=l80 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1820 350 2 0 {name=l81 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 450 2 0 {name=l82 sig_type=std_logic lab=nskd}
 C {devices/lab_pin.sym} 1860 400 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 960 920 0 0 {name=CW9
-m=1
-value=10f}
-C {devices/lab_pin.sym} 960 870 0 0 {name=l84 sig_type=std_logic lab=nskd}
-C {devices/lab_pin.sym} 960 970 0 0 {name=l85 sig_type=std_logic lab=vss}

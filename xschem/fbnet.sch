@@ -8,14 +8,15 @@ T {R2 = 12k, resistor noise 68 uV in
 band} 260 72 0 0 0.25 0.25 {}
 T {C1 base, two plates reversed for
 symmetry, the ota input adds the
-rest} 980 72 0 0 0.25 0.25 {}
+rest; C1 and the bank share one
+40 x 50 um unit, so the drawn array
+is one common-centroid grid} 980 72 0 0 0.25 0.25 {}
 T {bank switch, about 33 ohm on at
 0.32 V; with the 180 pF bank its
 zero sits near 13 MHz} 260 672 0 0 0.25 0.25 {}
 T {slow-mode bank, moves p by four} 980 372 0 0 0.25 0.25 {}
 T {parks the idle bank at vss in the
 fast mode, so no plate floats} 980 672 0 0 0.25 0.25 {}
-T {wire estimate} -340 840 0 0 0.4 0.4 {}
 N -20 0 -60 0 {lab=mode}
 N 20 30 20 50 {lab=modeb}
 N 20 -30 20 -50 {lab=vdd}
@@ -44,12 +45,6 @@ N 1080 270 1080 250 {lab=bp}
 N 1080 330 1080 350 {lab=bn}
 N 1440 270 1440 250 {lab=bn}
 N 1440 330 1440 350 {lab=bp}
-N 0 890 0 870 {lab=bp}
-N 0 950 0 970 {lab=vss}
-N 120 890 120 870 {lab=bn}
-N 120 950 120 970 {lab=vss}
-N 240 890 240 870 {lab=modeb}
-N 240 950 240 970 {lab=vss}
 C {devices/iopin.sym} -340 0 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -340 40 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -340 80 0 0 {name=p3 lab=sump}
@@ -103,17 +98,17 @@ C {devices/lab_pin.sym} 360 250 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 360 350 0 0 {name=l10 sig_type=std_logic lab=sump}
 C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=c1a
 model=cap_cmim
-w=50e-6
-l=64e-6
-m=5
+w=40e-6
+l=50e-6
+m=8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -50 0 0 {name=l11 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 1080 50 0 0 {name=l12 sig_type=std_logic lab=sumn}
 C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=c1b
 model=cap_cmim
-w=50e-6
-l=64e-6
-m=5
+w=40e-6
+l=50e-6
+m=8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -50 0 0 {name=l13 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1440 50 0 0 {name=l14 sig_type=std_logic lab=sump}
@@ -145,35 +140,20 @@ C {devices/lab_pin.sym} 700 650 0 0 {name=l21 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1080 300 0 0 {name=c2a
 model=cap_cmim
-w=50e-6
+w=40e-6
 l=50e-6
-m=24
+m=30
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l24 sig_type=std_logic lab=bn}
 C {sg13g2_pr/cap_cmim.sym} 1440 300 0 0 {name=c2b
 model=cap_cmim
-w=50e-6
+w=40e-6
 l=50e-6
-m=24
+m=30
 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 250 0 0 {name=l25 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1440 350 0 0 {name=l26 sig_type=std_logic lab=bp}
-C {devices/capa.sym} 0 920 0 0 {name=CW1
-m=1
-value=20f}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l27 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 120 920 0 0 {name=CW2
-m=1
-value=20f}
-C {devices/lab_pin.sym} 120 870 0 0 {name=l29 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 120 970 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 240 920 0 0 {name=CW3
-m=1
-value=5f}
-C {devices/lab_pin.sym} 240 870 0 0 {name=l31 sig_type=std_logic lab=modeb}
-C {devices/lab_pin.sym} 240 970 0 0 {name=l32 sig_type=std_logic lab=vss}
 N 1060 600 1020 600 {lab=mode}
 N 1100 570 1100 550 {lab=bp}
 N 1100 630 1100 650 {lab=vss}
