@@ -8,3 +8,7 @@ vinjp outp oop dc 0 ac {vin*0.5}
 vinjn outn oon dc 0 ac {vin*0.5*sn}
 iinjp 0 outp dc 0 ac {iin*0.5}
 iinjn 0 outn dc 0 ac {iin*0.5*sn}
+
+* With the bias block and the feedback network both extracted, the operating point at ss_cold
+* found no start by gmin or source stepping, so the outputs and summing nodes start at their levels.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.sump)=0.32 v(xdut.sumn)=0.32

@@ -516,8 +516,27 @@ sits at the bottom beside the sequence pins. Grounded metal rails keep the seque
 lines off the input and summing-node wiring. The I/Q pair's array is the same script with R1's
 segments 102.4 um long.
 
-Areas from signoff's ``area_um2`` figures of ``signoff run signoff/core.toml`` in the CI run of
-commit fa6f0c4:
+.. image:: layout_fbnet.png
+
+The feedback network (above) is drawn by ``layout/fbnet.tcl``. C1 and the slow-mode bank share
+one 40 by 50 um cap_cmim unit, 8 units a side for C1 and 30 for the bank, in an 8 by 10 array
+with C1 in the two middle rows. The units of each pair alternate as a checkerboard, so the two
+plate orientations of C1 (and of the bank) share one centre and sump and sumn (bp and bn) see the
+same bottom-plate and wiring load, and a ring of 5 um dummy units on vss surrounds the array.
+Each R2 stands as four rsil segments at the left, placed A B B A A B B A between end dummies.
+The bank switches and their park devices are mirrored about the array's axis, and the mode
+inverter sits at the bottom corner, away from the summing nodes.
+
+.. image:: layout_bias.png
+
+The bias block (above) is drawn by ``layout/bias.tcl`` in six rows, each mirrored about one axis
+with dummies at its ends: the input row (the 20 uA diode nref, both mode legs and the output load
+line's mirror no, common-centroid, with the mode switch beside the slow leg), the nx mirror, the
+sink line, and the three PMOS rows (ps with pns, pt with px and pnt, po with pnc). nref, both mode
+legs, no, nx and nx2 are split into two fingers for the common centroid, at the schematic's
+widths. The five bias lines leave on the top edge toward the OTA.
+
+Areas from signoff's ``area_um2`` figures of ``signoff run signoff/core.toml`` in @RUN@:
 
 .. list-table::
    :header-rows: 1
@@ -541,8 +560,9 @@ commit fa6f0c4:
      - 321.2 by 141.8 um
      - 45,533 um2
 
-The feedback network and the bias block are not drawn. The schematic holds 0.15 mm2 of cap_cmim
-in C1 and its bank.
+The drawn core holds 227,450 um2 of MIM (feedback network 168,100 um2 with its dummies, OTA
+58,100 um2, CMFB 1,250 um2), over the kit's recommended total of 174,800 um2 a chip. signoff's
+drc reports it and ``signoff/pending`` keeps it open (Limitations).
 
 Limitations
 -----------
@@ -553,8 +573,12 @@ row of dynamic range (69 dB) is missed at ss_hot and tt and listed in ``signoff/
 its figures. The THD stretch rows (-70 dBc) are met in both modes at every corner of the
 sign-off, with the sequences held and running. At three crossings of the low supply and the hot
 end outside CI the 250 kHz mode reads -68.6 to -70.0 dBc (``doc/crossings.rst``). At full scale the third harmonic of a baseband at the upper end of the band reads
--65.5 dBc, because the loop gain there is small. The feedback network and the bias block are
-not drawn, so their wiring is an estimate.
+-65.5 dBc, because the loop gain there is small.
+
+The core's MIM area is over the kit's recommended total a chip (MIM.gR), a rule that no drawing
+of this circuit meets: the feedback network and the OTA's compensation need 211,350 um2 without a
+dummy. A chip that holds the block must clear it with the foundry, or a later circuit must carry
+less capacitance (design notes).
 
 The model is fitted over the passband of each mode. It leaves out the commutators' finite edges
 and the summing-node ripple, and its noise acts in ``.noise`` only, because ngspice's devices

@@ -604,3 +604,80 @@ The block was drawn at the schematic's sizes, so these stand. The row's window (
 holds the spread and catches a lost finger of any two-finger device, of the mode switch or of
 pns. A lost finger of the wide mirrors (pt, px, pnt, nsk, po) moves a line by 6 to 25 % only, and
 lvs catches it instead (scratch copies with one finger of nmb and of po removed both failed lvs).
+
+CI at 50 minutes with the drawn arrays
+--------------------------------------
+
+The clean-clone CI run of fa6f0c4 took 50.0 minutes. The run folders' file times showed where:
+about 340 CPU-minutes of benches on 8 cores, of which the model bench took about 13 a corner (it
+reran both running records), the I/Q bench 13 to 15 a corner, the 30 offset samples 1.8 each, and
+the running benches 4.5 each. signoff starts runs in the order of the rows, the locked file's
+first, so the I/Q bench, whose rows came last, started 37 minutes in. Each record was then cut
+to what its figure needs, checked on the CI run's own records or on scratch copies at the worst
+corner:
+
+* beam, phase and summation: windows of 2 to 4 us instead of 2 to 6 us move every figure by under
+  0.0004 dB and 0.002 degrees at all five corners, so the records end at 4 us;
+* offset: the 1 MHz mode's mean moves by 0.2 uV from 1 us on and the 250 kHz mode's by 0.7 uV from
+  2 us on, and a 4 ns largest step moves it by 0.1 uV at 57 % of the CPU time, so the records end
+  at 2 and 3 us with 4 ns steps;
+* running benches: a 2 ns largest step reads THD within 0.15 dB of a 0.5 ns run (-89.55 against
+  -89.41 dBc at tt in the 1 MHz mode, -74.39 against -74.42 dBc at ss_hot in the 250 kHz mode,
+  where 1 ns read -89.13 and -74.55 dBc), the band edge's third harmonic within 0.01 dB, at 70 %
+  of the 1 ns CPU time; 4 ns read -85.2 dBc and is not used;
+* model: the cubic from the THD benches' held records;
+* the I/Q rows lead the project's rows, so its runs start right after the locked benches';
+* builds run four at a time (28 s), and the tests run beside the two sign-offs.
+
+@CI@
+
+Feedback network layout
+-----------------------
+
+C1 (5 units of 50 x 64 um a side) and the bank (24 units of 50 x 50 um a side) could not share one
+common-centroid grid, so both now use a 40 x 50 um unit, 8 a side for C1 (+0.05 %) and 30 a side
+for the bank (+0.03 %), in an 8 by 10 checkerboard with C1 in the middle rows and a ring of 5 um
+dummy units on vss. Magic's cap_cmim generator quietly limits each side to 30 um unless it is
+given wmax and lmax, and a port label placed on a via lands on the via layer, where lvs does not
+see it; the script passes both limits and keeps labels off vias. ngspice refuses to index the
+vector of a one-point ``.ac``, so ``benches/core_fbnet.sp`` uses the value whole.
+
+Once the network had its layout key, the planted fault ``fbnet_bank_phase`` (a schematic patch)
+stopped being caught: signoff refused the unchanged extraction as no extraction of the patched
+schematic, and ``model_q_1m`` gave no value at all five corners. The patch now plants the same
+slip in the schematic and in ``layout/fbnet.tcl``, and its build extracts the network again. On a
+patched copy ``model_filter`` read q_1m 1.302 at tt and 1.323 at ss_hot against 0.6 to 0.85.
+
+The stand-in network of ``benches/core_loop.sp`` had C1 at 5 units of 50 x 50 um (18.75 pF a side)
+since it was written, against 24 pF in the schematic. It now has the drawn units, 24 pF and
+114 pF a side, and ``core_pm_dm`` reads 65.80 degrees at worst (ss_cold, ``signoff sim``) instead
+of 66.66.
+
+Core MIM over the kit's recommended total
+-----------------------------------------
+
+With the feedback network drawn, ``signoff run signoff/core.toml`` failed drc on MIM.gR, the kit's
+recommended total of 174,800 um2 of MIM a chip, which signoff checks over all drawn cells placed
+together: the network holds 168,100 um2 (16,100 of it dummies), the OTA's Miller capacitors
+58,100 um2 and the CMFB 1,250 um2, 227,450 um2 in all. Without any dummy the total would still be
+211,350 um2. Scaling every resistor of the signal path up and the network's capacitors down by k
+leaves the Miller capacitors as they are, so the network must shrink by a third: k = 1.46 with
+the dummy ring, k = 1.32 without it. By the noise shares at ss_hot (resistors 84.3 uV, transistors
+99.1 uV, ``signoff sim`` of the noise bench with every leaf extracted) the resistors' noise grows
+as the square root of k, which takes the dynamic range from 66.75 dB to 65.97 dB with the ring
+and to 66.19 dB without it. That would trade the matching or all but 0.2 dB of the margin, and
+redraw R1 in both arrays, so it was not tried. The rule is open in ``signoff/pending`` (review
+L1).
+
+Operating points lost with every leaf extracted
+-----------------------------------------------
+
+The first clean-clone CI run with all five leaves extracted (0486f88) found no operating point for
+``loop_1m`` at ss_cold: dynamic and true gmin stepping and source stepping failed, and so did the
+transient fallback, so ``pm_dm_1m`` and ``pm_cm_1m`` had no value there. With either the bias
+block or the feedback network simulated from its schematic the same run converged (68.00 degrees).
+In the same CI run mismatch sample 24 of the offset bench reached its operating point only by the
+transient fallback. Fix: ``.nodeset`` of the outputs at 0.6 V and the summing nodes at 0.32 V in
+the benches' DUT and open-loop fixtures. ``loop_1m`` at ss_cold then converged (68.00 degrees,
+tt unchanged at 69.33), and sample 24 converged by gmin stepping to the same offset (-4.9486 and
+-9.7356 mV).

@@ -575,3 +575,61 @@ worked against the kind of case that the plan's review used.
        ``fbnet_bank_phase`` reruns that bench.
      - Fault ``fbnet_bank_phase`` (``spec:model_q_1m``).
 
+
+
+Review of the running-linearity landing
+---------------------------------------
+
+Three cases were read from the landing of the running benches and worked once the commutator
+array was drawn. The last row is a case that drawing the feedback network brought up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - J1
+     - CI took 50.0 minutes on a clean clone of fa6f0c4, against the 30 minutes aimed at. The
+       model bench reran both running records (16 and 24 us) besides the transistor beam, every
+       transient that reads a mean or a phasor ran longer than its window needs, and signoff
+       started the co-simulated I/Q bench, the longest run, last, because it starts runs in the
+       order of the rows and the I/Q rows came last.
+     - serious
+     - The model's cubic comes from the held-sequence THD records (about a quarter of a running
+       record's CPU time). The beam, phase and summation records end at 4 us (one baseband period
+       after a 2 us settle that moves them by under 0.001 dB), the offset records at 2 and 3 us
+       with a 4 ns largest step, and the running records take a 2 ns largest step (THD within
+       0.15 dB of a 0.5 ns run). The I/Q rows lead the project's rows. Builds run four at a time,
+       and the tests and both sign-offs run side by side. No row was dropped and no limit eased.
+     - The CI log (times in the README).
+   * - J2
+     - The thin margins (dynamic range at ss_hot, gain_1m at ss_cold_bcs, the fitted Q, the phase
+       margins) could be lost once the feedback network and bias block were drawn.
+     - moderate
+     - Both leaves drawn and extracted. @J2@
+     - ``doc/results.rst``, section Margins; rows ``dynamic_range``, ``gain_1m``,
+       ``model_q_1m``, ``pm_dm_1m`` and ``pm_dm_250k``.
+   * - J3
+     - The datasheet gave the ADC no out-of-band figures, while the mixing image at 10.1 MHz
+       sits some 35 dB under the 100 kHz baseband in the 1 MHz mode, where a 2 MS/s ADC folds it
+       onto the baseband.
+     - moderate
+     - The running benches print the largest line above each mode's band against the baseband
+       and its frequency, and the datasheet gives the sampling rates that keep the first images
+       out of the band.
+     - Stretch rows ``out_of_band_1m`` and ``out_of_band_250k`` (and their frequencies), every
+       corner; datasheet, Out-of-band products.
+   * - L1
+     - The drawn core holds 227,450 um2 of MIM, over the kit's recommended total of 174,800 um2 a
+       chip (MIM.gR). The feedback network needs 152,000 um2 and the OTA's Miller capacitors
+       58,100 um2, so no drawing of the present circuit meets it.
+     - moderate
+     - None in this cut: it is a recommended rule. Scaling the impedances up by 1.46 would meet it
+       at about 0.8 dB of dynamic range at ss_hot, which has 0.75 dB, and without the dummy ring
+       by 1.32 at about 0.56 dB (design notes). A slow-mode bank in another device, or less Miller
+       capacitance against the phase margin, would take a new architecture.
+     - ``signoff/core.toml`` drc, open in ``signoff/pending``.

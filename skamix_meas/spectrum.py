@@ -42,11 +42,7 @@ def thd_dbc(t, y, fundamental, start, periods, harmonics=range(2, 10), points_pe
         raise MeasurementError(
             f"harmonics {above} are at or above Nyquist ({nyquist:g} x fundamental) of a grid of "
             f"{points_per_period} points per period; raise points_per_period")
-    _, values = _periods(t, y, fundamental, start, periods, points_per_period)
-    amplitudes = 2 * np.abs(np.fft.rfft(values)) / values.size
-    carrier = amplitudes[periods]
-    if carrier == 0:
-        raise MeasurementError("no fundamental in the window: THD is undefined")
+    amplitudes, carrier = _lines(t, y, fundamental, start, periods, points_per_period)
     rss = np.sqrt(np.sum(amplitudes[np.array(orders) * periods] ** 2))
     if rss == 0:
         return -np.inf
@@ -70,11 +66,7 @@ def largest_above(t, y, fundamental, start, periods, floor, ceiling, points_per_
     if ceiling >= fundamental * points_per_period / 2:
         raise MeasurementError(f"largest_above: ceiling {ceiling:g} is at or above Nyquist of a grid of "
                                f"{points_per_period} points per period; raise points_per_period")
-    _, values = _periods(t, y, fundamental, start, periods, points_per_period)
-    amplitudes = 2 * np.abs(np.fft.rfft(values)) / values.size
-    carrier = amplitudes[periods]
-    if carrier == 0:
-        raise MeasurementError("no fundamental in the window: no level to refer the lines to")
+    amplitudes, carrier = _lines(t, y, fundamental, start, periods, points_per_period)
     frequencies = np.arange(amplitudes.size) * fundamental / periods
     inside = np.flatnonzero((frequencies > floor * (1 + 1e-9)) & (frequencies <= ceiling * (1 + 1e-9)))
     if inside.size == 0:
@@ -123,3 +115,13 @@ def _periods(t, y, frequency, start, periods, points_per_period):
     periods = checks.count("periods", periods)
     points_per_period = checks.count("points_per_period", points_per_period, minimum=3)
     return uniform(t, y, start, start + periods / frequency, periods * points_per_period)
+
+
+def _lines(t, y, fundamental, start, periods, points_per_period):
+    """Return (amplitudes, carrier): the FFT line amplitudes over whole periods and the fundamental's."""
+    _, values = _periods(t, y, fundamental, start, periods, points_per_period)
+    amplitudes = 2 * np.abs(np.fft.rfft(values)) / values.size
+    carrier = amplitudes[periods]
+    if carrier == 0:
+        raise MeasurementError("no fundamental in the window: no level to refer the lines to")
+    return amplitudes, carrier

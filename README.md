@@ -27,10 +27,10 @@ above it.
 
 ## Results
 
-Figures of the run `signoff run signoff/skamix.toml` named in the table's first line, with the
-commutator arrays, OTA and CMFB extracted from their layouts (Magic's netlists with parallel
-fingers merged and capacitors under 0.5 fF folded to ground, see `layout/merge_fingers.py`) and
-the feedback network and bias block as schematics.
+Figures of the run `signoff run signoff/skamix.toml` named in the table's first line, with all
+five leaves (commutator arrays, OTA, CMFB, feedback network and bias block) extracted from their
+layouts (Magic's netlists with parallel fingers merged and capacitors under 0.5 fF folded to
+ground, see `layout/merge_fingers.py`).
 Each cell names the corner of the worst figure over the locked corners tt, ss_hot (1.08 V,
 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C) and the project corner ss_cold_bcs
 (ss, 1.08 V, -40 C, bcs passives), the worst crossing of the specification's ranges for THD in the
@@ -96,12 +96,21 @@ channel as nine matched rsil segments each with dummy segments at the ends, the 
 switches of each summing node mirrored about the axis between the sump and sumn buses, which run
 through every cell, the driver below them, and grounded rails between the sequence lines and the
 signal wiring. The I/Q pair's array (`layout/commutators_iq.tcl`) is the same script with R1
-500 ohm shorter. `signoff run signoff/core.toml` judges the drawn cells alone: DRC with the kit's
-KLayout deck, LVS and extraction by Magic, row `core_pm_dm` on the `core_loop` bench, row
-`core_commutator_balance` on the `core_commutator` bench (channel 0 of the extracted array alone,
-its transconductance into summing nodes held at 0.32 V in the crossed state against the straight
-one), and two planted layout faults. Layout plots are `doc/layout_ota.png`, `doc/layout_cmfb.png`
-and `doc/layout_commutators.png`.
+500 ohm shorter. The feedback network (`layout/fbnet.tcl`) holds C1 and the slow-mode bank as one
+common-centroid array of 40 x 50 um cap_cmim units with the plate orientations of each pair
+interleaved and a ring of dummy units, R2 as interdigitated rsil segments with end dummies, and
+the bank switches mirrored about the array's axis. The bias block (`layout/bias.tcl`) places the
+reference diode and every mirror that sets a current common-centroid with dummies, and its lines
+leave on one edge toward the OTA. `signoff run signoff/core.toml` judges the drawn cells alone:
+DRC with the kit's KLayout deck, LVS and extraction by Magic, row `core_pm_dm` on the `core_loop`
+bench, row `core_commutator_balance` on the `core_commutator` bench (channel 0 of the extracted
+array alone, its transconductance into summing nodes held at 0.32 V in the crossed state against
+the straight one), row `core_fbnet_cap_ratio` on the `core_fbnet` bench (the extracted network
+alone, the capacitance across the summing nodes at 100 kHz in the 250 kHz mode over the 1 MHz
+mode), row `core_bias_lines` on the `core_bias` bench (the extracted bias block alone, each
+line's current into a kit copy of its load against its design ratio, both modes), and three
+planted layout faults. Layout plots are `doc/layout_ota.png`, `doc/layout_cmfb.png`,
+`doc/layout_commutators.png`, `doc/layout_fbnet.png` and `doc/layout_bias.png`.
 
 Figures of `signoff run signoff/core.toml` in the clean-clone CI run of commit fa6f0c4 (SIGNOFF
 PASS), extracted layouts:
