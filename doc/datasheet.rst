@@ -11,8 +11,8 @@ sequence-weighted sum of the inputs, with a gain of R2/R1 (about pi/2) a channel
 in-phase 100 mVpp channels mixed by square waves reach 0.8 Vpp.
 
 Every figure in this datasheet names the run that made it and its view. The circuit's figures
-come from ``signoff run signoff/skamix.toml`` with the commutator arrays, OTA and CMFB extracted
-from their layouts and the feedback network and bias block as schematics. The model's figures come from
+come from ``signoff run signoff/skamix.toml`` with all five leaves (commutator arrays, OTA, CMFB,
+feedback network and bias block) extracted from their layouts. The model's figures come from
 the same run's ``model`` bench, which fits the Verilog-A model to the circuit at each corner, and
 from ``make sweep``. The sequence generator's figures are logic runs of its RTL and of its routed
 layout. Generated tables and plots name their generator, and ``make datasheet`` remakes them from
@@ -140,10 +140,10 @@ bench), both modes, the four locked corners (``doc/plots.py``). The cutoff follo
 and its temperature coefficient, because the feedback pole is R2 C1, and the 1 MHz mode's Q
 follows the input pair's gm, which is not degenerated. Rows ``cutoff_1m``, ``cutoff_250k``,
 ``q_1m``, ``q_250k`` and ``cutoff_ratio`` of the results table give the spread by corner:
-in the clean-clone CI run of commit fa6f0c4 the 1 MHz mode's cutoff runs from
-776 kHz (ss_hot) to 1519 kHz (ff_cold) and the 250 kHz mode's from 168 kHz (ss_hot) to
-397 kHz (ff_cold), with the ratio between the modes at 0.22 to 0.26. Q lies between 0.61 and
-0.65 in the 1 MHz mode and between 0.66 and 0.68 in the 250 kHz mode. Only the process part of
+in the clean-clone CI run of commit d7ddd53 (every leaf extracted) the 1 MHz mode's cutoff runs
+from 776 kHz (ss_hot) to 1517 kHz (ff_cold) and the 250 kHz mode's from 168 kHz (ss_hot) to
+400 kHz (ff_cold), with the ratio between the modes at 0.22 to 0.26. Q lies between 0.62 and
+0.65 in the 1 MHz mode and between 0.67 and 0.68 in the 250 kHz mode. Only the process part of
 this spread could be trimmed at test.
 
 Noise
@@ -201,10 +201,11 @@ slowest corner, as the time after which the window's THD stops moving. The edge 
 third harmonic alone, because the sequences' even harmonics put mixing products of the input on
 other multiples of 500 kHz (4.5 MHz is 10 MHz less 5.5 MHz) that no distortion makes. At the band
 edge the loop gain is about 1.4, so the class-A stage carries most of the linearity there
-(design notes). In the clean-clone CI run of commit fa6f0c4 (commutator arrays, OTA and CMFB
-extracted) the running benches read -76.12 dBc in the 1 MHz mode and -74.55 dBc in the 250 kHz
-mode at their worst corner, ss_hot, and -89.13 and -78.93 dBc at tt. The band edge reads -65.56 dBc
-at worst (ss_cold) and -66.88 dBc at tt, where the first cut read -55.5 dBc.
+(design notes). The running benches take a 2 ns largest step, which reads THD within 0.15 dB of
+a 0.5 ns run. In the clean-clone CI run of commit d7ddd53 (every leaf extracted) they read
+-76.41 dBc in the 1 MHz mode and -74.26 dBc in the 250 kHz mode at their worst corner, ss_hot,
+and -89.53 and -78.21 dBc at tt. The band edge reads -65.22 dBc at worst (ss_cold) and
+-66.65 dBc at tt, where the first cut read -55.5 dBc.
 
 Out-of-band products
 --------------------
@@ -218,7 +219,10 @@ benches print the largest line above the mode's band (1 MHz or 250 kHz, up to 50
 100 kHz baseband over the same last period as their THD, and its frequency (stretch rows
 ``out_of_band_1m`` and ``out_of_band_250k``, every corner).
 
-@OUT_OF_BAND@
+In the clean-clone CI run of commit d7ddd53 (every leaf extracted) the largest line is the image at
+10.1 MHz at every corner of both modes. In the 1 MHz mode it reads -34.6 dBc at tt, -37.8 dBc at
+ss_hot, where the cutoff is lowest, and -30.3 dBc at ff_cold, where it is highest. In the
+250 kHz mode it reads -58.6 dBc at tt and from -59.3 dBc (ss_hot) to -51.4 dBc (ss_cold_bcs).
 
 A sub-Nyquist ADC that samples the output at fs folds a line at f onto the distance from f to the
 nearest multiple of fs. The first images fill 2 fseq - B to 2 fseq + B for a band B, so they stay
@@ -244,13 +248,14 @@ Channel matching
 Gain and phase spread across the eight channels set the sidelobes of the beam. The matching
 bench runs 30 fixed-seed mismatch samples at tt in every sign-off run (rows
 ``channel_gain_spread`` and ``channel_phase_spread``). In the clean-clone CI run of commit
-fa6f0c4 (commutator arrays extracted) the largest less the smallest channel gain is 0.016 dB and
-the phase spread 1.3e-4 degrees at mean plus three sigma. The channels share one OTA and one pair
-of summing nodes, so only the rsil resistors R1 and the switches of each commutator differ. At tt
-the same run gives an untrimmed output offset of -14.4 to 15.9 mV in the 1 MHz mode and -23.4 to
-27.1 mV in the 250 kHz mode (mean less and plus three sigma), against 90 mV, wider than the
+d7ddd53 (every leaf extracted) the largest less the smallest channel gain is 0.016 dB and the
+phase spread 1.3e-4 degrees at mean plus three sigma. The channels share one OTA and one pair of
+summing nodes, so only the rsil resistors R1 and the switches of each commutator differ. At tt
+the same run gives an untrimmed output offset of -12.3 to 13.2 mV in the 1 MHz mode and -26.5 to
+26.1 mV in the 250 kHz mode (mean less and plus three sigma), against 90 mV, wider than the
 -10.4 to 12.7 mV and -18.9 to 21.9 mV of the commutator with the old driver (commit 7e2ff69,
-design notes). ``make mismatch`` also runs the offset bench at ss_cold and ff_cold
+design notes). The offset bench's records end one microsecond after each mode's settle (2 and
+3 us), with a 4 ns largest step. ``make mismatch`` also runs the offset bench at ss_cold and ff_cold
 (``doc/mismatch.rst``, last run on the circuit of 7e2ff69, before the commutator array was
 drawn): three sigma was at most 11.6 mV in the 1 MHz mode and 20.4 mV in the 250 kHz mode over
 the three corners then.
@@ -280,8 +285,10 @@ the model), so that the model's integrated noise equals the circuit's from 1 kHz
 from 1 kHz to 1 MHz, and a3 from the third harmonic of the THD benches (100 kHz, sequences held,
 0.8 Vpp out). Its sign follows the harmonic's phase, negative where the circuit expands. The
 running benches would give the product's own full-scale distortion, but they cost a CI run two
-transistor records of 16 and 24 us a corner, and the held record reads within 1 dB of the running
-one in the 250 kHz mode and up to 6 dB above it in the 1 MHz mode, so the model's THD errs high.
+transistor records of 16 and 24 us a corner, and the held record's THD differs from the running
+one's, by up to 1.3 dB in the 250 kHz mode and from 1.6 dB below to 7.4 dB above in the 1 MHz
+mode (CI run of d7ddd53), so the model's THD on the running stimulus is no prediction of the
+circuit's.
 The bench then runs the beam bench's stimulus on the circuit and on the model and prints
 ``amplitude_error_db``, the magnitude of 20 log10 of the ratio of the two 500 kHz baseband
 amplitudes (row ``model_agreement``, at most 0.3 dB), and runs both running benches on the model
@@ -290,19 +297,22 @@ to print its THD, which rows ``thd_running_1m`` and ``thd_running_250k`` give fo
 the model. Those rows read the bench ``model_filter`` (``python3 -m skamix_meas.model filter``),
 which fits the same biquad to the response run alone, so that the planted fault reruns a run of
 about 25 s a corner instead of the whole model bench: the planted fault ``fbnet_bank_phase`` drives the slow-mode bank from the wrong phase
-of mode. The model's fitted Q of the 1 MHz mode then read 1.24 at tt against a window of 0.6 to
-0.85 (``signoff sim`` of the model bench on a patched copy, uncommitted work on top of aed8461),
-while the amplitude agreement still held at 0.13 dB, because the model follows the circuit.
+of mode, in the schematic and in the drawn network alike. The fitted Q of the 1 MHz mode then read
+1.302 at tt and 1.323 at ss_hot against a window of 0.6 to 0.85 (``signoff sim`` of
+``model_filter`` on a patched copy of the tree, work on top of 0486f88). An earlier run of the
+whole model bench on the schematic fault (uncommitted work on top of aed8461) read 1.24 while the
+amplitude agreement still held at 0.13 dB, because the model follows the circuit.
 ``signoff run`` plants the fault in a copy of the project and checks that the row fails.
 
 .. include:: model.rst
 
-In the run of this table the model's baseband amplitude read 0.001 to 0.056 dB from the
+In the run of this table the model's baseband amplitude read 0.002 to 0.056 dB from the
 circuit's at the five corners (worst at ss_hot), against 0.3 dB. The model's integrated output
 noise was within 0.01 % of the circuit's at every corner, both from 1 kHz to 1 MHz and from 1 kHz
 to 30 kHz, with the fitted 1/f corner at 27 to 51 kHz in the 1 MHz mode. Its THD on the running
-benches was within 0.5 dB of the circuit's. The transistor beam run took 182 to 212 s of CPU time
-at the five corners, the model's 0.83 to 1.08 s.
+benches read within 1.3 dB of the circuit's in the 250 kHz mode, and from 1.6 dB below to 7.4 dB
+above it in the 1 MHz mode, because its cubic comes from the held records. The transistor beam
+run (4 us) took 122 to 134 s of CPU time at the five corners, the model's 0.41 to 0.84 s.
 
 Beam pattern
 ------------
@@ -474,28 +484,28 @@ imbalance 20 log10(|Q|/|I|), and the image rejection, I + jQ at +500 kHz over I 
 where an echo at 4.5 MHz would land. A short part of the same deck holds every sequence and
 compares each branch's gain and supply current with a single beamformer's at the same corner.
 
-In the clean-clone CI run of commit fa6f0c4 (commutator arrays, OTA and CMFB extracted,
-feedback network and bias block as schematics) ``error_db`` reads -0.341 dB at tt and -0.894 dB
-at worst (ss_cold_bcs), the quadrature error is within 0.0013 degrees (ss_hot), the gain
-imbalance within 0.00033 dB (ss_hot) and the image rejection at least 93.2 dB (ss_hot). Each
-branch's gain against the single beamformer's reads -0.007 dB at tt, +0.166 dB at ss_hot and
--0.261 dB at ff_cold (10 kHz). With the sequences held, the I branch with the bias block draws
-1.6567 mA at tt against 1.6571 mA for the single beamformer, and the Q branch 1.4481 mA, the bias
-block and reference less, so both branches run at full bias. In ``signoff sim`` runs of the bench
-at each corner before that run, its running part took 13 to 15 minutes of CPU time.
+In the clean-clone CI run of commit d7ddd53 (every leaf extracted) ``error_db`` reads -0.332 dB
+at tt and -0.887 dB at worst (ss_cold_bcs), the quadrature error is within 0.0015 degrees
+(ss_hot), the gain imbalance within 0.00037 dB (ss_hot) and the image rejection at least
+92.0 dB (ss_hot). Each branch's gain against the single beamformer's reads -0.007 dB at tt,
++0.166 dB at ss_hot and -0.261 dB at ff_cold (10 kHz). With the sequences held, the I branch with
+the bias block draws 1.6466 mA at tt against 1.6470 mA for the single beamformer, and the Q
+branch 1.4393 mA, the bias block and reference less, so both branches run at full bias. The
+bench's runs took 13 to 15 minutes each in that CI run, and a copy of the tt run of the CI run of
+fa6f0c4 took 741 s of CPU time alone.
 
 The two branches of the co-simulation are drawn from one netlist, so quadrature error, imbalance
 and image rejection carry no mismatch there. The ``iq_match`` bench gives the branches' mismatch
 from a frozen-switch ``.ac`` of the pair at 500 kHz, both sequences held, with 30 mismatch samples
-at tt (stretch rows ``iq_match_gain_db`` and ``iq_match_phase_deg``). In the same run the gain difference reads -0.026 to
-0.026 dB and the phase difference -0.30 to 0.29 degrees (mean less and plus three sigma), which
-together would leave about 50 dB of image rejection.
+at tt (stretch rows ``iq_match_gain_db`` and ``iq_match_phase_deg``). In the same run the gain
+difference reads -0.029 to 0.026 dB and the phase difference -0.33 to 0.30 degrees (mean less and
+plus three sigma), which together would leave about 50 dB of image rejection.
 
 The specification's power rows judge one beamformer, the block that it describes, and the I/Q
 pair is two such blocks, so the pair's power is printed with no limit (stretch rows
 ``iq_power_i``, ``iq_power_q`` and ``iq_power``). At tt the I branch with the bias block and the
-reference takes 1.994 mW and the Q branch 1.744 mW, 3.738 mW for the pair, in the 1 MHz mode with
-the sequences running. Over the five corners the pair takes 3.12 to 4.42 mW (ff_cold highest).
+reference takes 1.982 mW and the Q branch 1.733 mW, 3.715 mW for the pair, in the 1 MHz mode with
+the sequences running. Over the five corners the pair takes 3.10 to 4.39 mW (ff_cold highest).
 
 Layout and area
 ---------------
@@ -536,7 +546,8 @@ sink line, and the three PMOS rows (ps with pns, pt with px and pnt, po with pnc
 legs, no, nx and nx2 are split into two fingers for the common centroid, at the schematic's
 widths. The five bias lines leave on the top edge toward the OTA.
 
-Areas from signoff's ``area_um2`` figures of ``signoff run signoff/core.toml`` in @RUN@:
+Areas from signoff's ``area_um2`` figures of ``signoff run signoff/core.toml`` in the clean-clone
+CI run of commit d7ddd53:
 
 .. list-table::
    :header-rows: 1
@@ -553,9 +564,15 @@ Areas from signoff's ``area_um2`` figures of ``signoff run signoff/core.toml`` i
    * - commutators
      - 321.2 by 149.8 um
      - 48,103 um2
+   * - fbnet
+     - 501.7 by 442.8 um
+     - 222,140 um2
+   * - bias
+     - 153.6 by 73.7 um
+     - 11,326 um2
    * - drawn cells of one beamformer
      -
-     - 174,995 um2 (0.175 mm2)
+     - 408,461 um2 (0.408 mm2)
    * - commutators_iq (I/Q pair)
      - 321.2 by 141.8 um
      - 45,533 um2

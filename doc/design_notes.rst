@@ -629,7 +629,11 @@ corner:
 * the I/Q rows lead the project's rows, so its runs start right after the locked benches';
 * builds run four at a time (28 s), and the tests run beside the two sign-offs.
 
-@CI@
+The first clean-clone run with these cuts (0486f88) took 34.0 minutes and lost an operating point
+(next note). The run of d7ddd53 took 29.9 minutes: 36 s for the installs and builds, then the
+tests (92 s), ``signoff/core.toml`` (1.9 minutes) and ``signoff/skamix.toml`` (1714 s of benches,
+44 s of planted faults) side by side. The I/Q bench started 11.6 minutes in and ended at 27.6,
+so it still sets the pace.
 
 Feedback network layout
 -----------------------

@@ -610,7 +610,10 @@ array was drawn. The last row is a case that drawing the feedback network brough
      - The thin margins (dynamic range at ss_hot, gain_1m at ss_cold_bcs, the fitted Q, the phase
        margins) could be lost once the feedback network and bias block were drawn.
      - moderate
-     - Both leaves drawn and extracted. @J2@
+     - Both leaves drawn and extracted, and no row was lost. In the clean-clone CI run of
+       d7ddd53 against that of fa6f0c4 (both leaves as schematics): dynamic range 66.75 dB at
+       ss_hot (66.76), gain_1m 1.4648 at ss_cold_bcs (1.4642), model_q_1m 0.631 at ff_cold
+       (0.628, floor 0.6), pm_dm_1m 68.0 and pm_dm_250k 66.3 degrees at ss_cold (68.2, 66.5).
      - ``doc/results.rst``, section Margins; rows ``dynamic_range``, ``gain_1m``,
        ``model_q_1m``, ``pm_dm_1m`` and ``pm_dm_250k``.
    * - J3

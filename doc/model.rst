@@ -1,18 +1,20 @@
-.. model: written by doc/model_table.py from signoff run signoff/skamix.toml (clean-clone CI run of commit fa6f0c4, 2026-12-21); do not edit by hand
+.. model: written by doc/model_table.py from signoff run signoff/skamix.toml (clean-clone CI run of commit d7ddd53, 2026-12-21); do not edit by hand
 
 Model parameters by corner
 --------------------------
 
-Every figure below was printed by the model bench of signoff run signoff/skamix.toml (clean-clone CI run of commit fa6f0c4, 2026-12-21). The bench fits G, the natural
+Every figure below was printed by the model bench of signoff run signoff/skamix.toml (clean-clone CI run of commit d7ddd53, 2026-12-21). The bench fits G, the natural
 frequency and Q to the response of the circuit over its passband. The white output density
 en and the 1/f density ef at 1 kHz are fitted to the circuit's noise spectra in both switch
 states, less what the bench's own 500 ohm sources give through the model, so that the model's
 integrated output noise equals the circuit's from 1 kHz to 30 kHz and from 1 kHz to 1 MHz. The
-cubic coefficient a3 is fitted to the third harmonic of the running benches (5.1 MHz on all
-eight channels against 5 MHz sequences, 100 kHz baseband), over the last 10 us of the record
-after the settle of each mode, and is negative where the circuit expands. The bench then runs the
-model and the circuit on the beam stimulus and on both running benches. The circuit has its
-OTA and CMFB extracted.
+cubic coefficient a3 is fitted to the third harmonic of the THD benches (100 kHz on all eight
+channels with the sequences held, 0.8 Vpp out), over the two periods that those benches measure,
+and is negative where the circuit expands. That record costs far less CPU time than a running
+bench, and its THD reads up to 6 dB above the running figure, so the model's THD on the running
+stimulus errs high. The bench then runs the model and the circuit on the beam stimulus, and the
+model alone on both running benches, whose transistor figures are the rows thd_running_1m and
+thd_running_250k of the same run. Every leaf of the circuit is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -30,186 +32,186 @@ OTA and CMFB extracted.
      - 1.599
      - 1.527
      - 1.533
-     - 1.464
+     - 1.465
    * - cutoff, 1 MHz mode
      - kHz
-     - 1106
-     - 807.1
-     - 1190
-     - 1538
-     - 1520
+     - 1105
+     - 807.2
+     - 1188
+     - 1536
+     - 1517
    * - Q, 1 MHz mode
      - -
-     - 0.6371
-     - 0.6516
-     - 0.6604
-     - 0.6283
-     - 0.6517
+     - 0.6404
+     - 0.6551
+     - 0.6633
+     - 0.6314
+     - 0.6547
    * - output noise density, 1 MHz mode
      - nV/rtHz
-     - 101
-     - 133.3
-     - 82.73
-     - 74.51
-     - 73.16
+     - 101.1
+     - 133.4
+     - 82.83
+     - 74.63
+     - 73.28
    * - 1/f output noise density at 1 kHz, 1 MHz mode
      - nV/rtHz
-     - 613.9
-     - 692.2
-     - 543.4
-     - 526.1
-     - 523
+     - 613.5
+     - 691.5
+     - 542.8
+     - 525.9
+     - 522.8
    * - 1/f corner, 1 MHz mode
      - kHz
-     - 36.98
-     - 26.97
-     - 43.14
-     - 49.87
-     - 51.12
+     - 36.83
+     - 26.86
+     - 42.95
+     - 49.65
+     - 50.9
    * - cubic coefficient, 1 MHz mode
      - 1/V2
-     - 0.00084
-     - 0.003747
-     - 0.001036
-     - -0.001351
-     - 0.0007867
+     - 0.001732
+     - 0.004069
+     - 0.001951
+     - 0.001203
+     - 0.001956
    * - G, 250 kHz mode
      - -
      - 1.576
-     - 1.592
+     - 1.591
      - 1.523
      - 1.531
      - 1.462
    * - cutoff, 250 kHz mode
      - kHz
-     - 254.8
-     - 170
-     - 268.9
-     - 398.6
-     - 391.3
+     - 256.6
+     - 170.6
+     - 270.3
+     - 402.3
+     - 393.4
    * - Q, 250 kHz mode
      - -
-     - 0.67
-     - 0.6738
-     - 0.6949
-     - 0.6742
-     - 0.6857
+     - 0.6751
+     - 0.6773
+     - 0.6994
+     - 0.6802
+     - 0.6908
    * - output noise density, 250 kHz mode
      - nV/rtHz
-     - 239.1
-     - 334.7
-     - 194.8
-     - 164.3
-     - 156.1
+     - 239.8
+     - 335.9
+     - 195.3
+     - 164.9
+     - 156.5
    * - 1/f output noise density at 1 kHz, 250 kHz mode
      - nV/rtHz
-     - 1069
-     - 1254
-     - 940.3
-     - 857.3
-     - 797
+     - 1077
+     - 1260
+     - 945.7
+     - 866.6
+     - 801.3
    * - 1/f corner, 250 kHz mode
      - kHz
-     - 19.98
-     - 14.03
-     - 23.3
-     - 27.23
-     - 26.06
+     - 20.18
+     - 14.07
+     - 23.45
+     - 27.63
+     - 26.21
    * - cubic coefficient, 250 kHz mode
      - 1/V2
-     - 0.002958
-     - 0.005337
-     - 0.002685
-     - 0.002922
-     - 0.00432
+     - 0.003149
+     - 0.006013
+     - 0.003168
+     - 0.003114
+     - 0.005114
    * - output noise 1 kHz to 1 MHz, transistors
      - uV
-     - 107.8
-     - 129.9
-     - 91.29
-     - 85.3
-     - 84.23
+     - 108
+     - 130.1
+     - 91.38
+     - 85.42
+     - 84.35
    * - output noise 1 kHz to 1 MHz, model
      - uV
-     - 107.8
-     - 129.9
-     - 91.29
-     - 85.3
-     - 84.23
+     - 108
+     - 130.1
+     - 91.39
+     - 85.42
+     - 84.36
    * - output noise 1 kHz to 30 kHz, transistors
      - uV
-     - 39.84
-     - 46.44
-     - 34.78
-     - 33.31
-     - 33.05
+     - 39.82
+     - 46.42
+     - 34.76
+     - 33.3
+     - 33.04
    * - output noise 1 kHz to 30 kHz, model
      - uV
-     - 39.84
-     - 46.45
-     - 34.78
-     - 33.31
-     - 33.05
-   * - THD with the sequences running, 1 MHz mode, transistors
+     - 39.83
+     - 46.42
+     - 34.76
+     - 33.3
+     - 33.04
+   * - THD with the sequences held, 1 MHz mode, transistors
      - dBc
-     - -89.13
-     - -76.12
-     - -87.96
-     - -86.05
-     - -91.16
+     - -83.19
+     - -75.72
+     - -82.15
+     - -86.36
+     - -82.13
    * - THD with the sequences running, 1 MHz mode, model
      - dBc
-     - -89.24
-     - -76.13
-     - -87.79
-     - -85.91
-     - -90.76
-   * - THD with the sequences running, 250 kHz mode, transistors
+     - -83.26
+     - -75.55
+     - -82.75
+     - -87.04
+     - -83.46
+   * - THD with the sequences held, 250 kHz mode, transistors
      - dBc
-     - -78.93
-     - -74.55
-     - -80.12
-     - -79.21
-     - -76.58
+     - -77.98
+     - -72.33
+     - -77.92
+     - -78.08
+     - -73.76
    * - THD with the sequences running, 250 kHz mode, model
      - dBc
-     - -78.92
-     - -74.54
-     - -80.11
-     - -79.17
-     - -76.56
+     - -78.33
+     - -73.47
+     - -78.68
+     - -78.63
+     - -75.12
    * - beam baseband amplitude, transistors
      - mV
-     - 189.6
-     - 181.3
-     - 186.6
-     - 188.3
-     - 180.8
+     - 189.8
+     - 181.6
+     - 186.8
+     - 188.5
+     - 181
    * - beam baseband amplitude, model
      - mV
-     - 189.6
-     - 182.5
-     - 186.1
-     - 188.4
-     - 180.8
+     - 189.8
+     - 182.8
+     - 186.2
+     - 188.6
+     - 181
    * - amplitude error
      - dB
-     - 0.001135
-     - 0.05592
-     - 0.02537
-     - 0.002677
-     - 0.002007
-   * - CPU time of the 6 us beam run, transistors
+     - 0.001588
+     - 0.05641
+     - 0.02595
+     - 0.002126
+     - 0.001868
+   * - CPU time of the 4 us beam run, transistors
      - s
-     - 185.2
-     - 181.8
-     - 205.6
-     - 206.9
-     - 212.1
-   * - CPU time of the 6 us beam run, model
+     - 129.1
+     - 124.4
+     - 133.5
+     - 122.3
+     - 123.7
+   * - CPU time of the 4 us beam run, model
      - s
-     - 0.9812
-     - 0.9643
-     - 0.9564
-     - 1.08
-     - 0.8319
+     - 0.4332
+     - 0.8396
+     - 0.5823
+     - 0.4136
+     - 0.4221

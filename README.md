@@ -43,38 +43,38 @@ bcs passives, 1.08 V and 105 C: a crossing near the THD limit, and one where sta
 before the common-mode fix in the design notes. The I/Q rows run the I/Q pair on a steered
 5.5 MHz echo at 50 mVpp with its sequences from the generator's RTL, co-simulated in Icarus.
 
-<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (clean-clone CI run of commit fa6f0c4, 2026-12-21); do not edit by hand -->
+<!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (clean-clone CI run of commit d7ddd53, 2026-12-21); do not edit by hand -->
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| steered beam against ideal, tt | within 0.5 dB | -0.1104 dB | tt |
-| steered beam against ideal | within 1.5 dB | -0.5242 dB | ss_cold_bcs |
-| steered beam phase against ideal | within 30 deg | 16.86 deg | ff_cold |
+| steered beam against ideal, tt | within 0.5 dB | -0.1 dB | tt |
+| steered beam against ideal | within 1.5 dB | -0.5155 dB | ss_cold_bcs |
+| steered beam phase against ideal | within 30 deg | 16.78 deg | ff_cold |
 | phase step for one 5 ns step | 8 to 10 deg | 9.037 deg | ff_cold |
-| eight channels against eight times one | within 0.5 dB | -0.004434 dB | ss_hot |
-| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.76 dB | ss_hot |
+| eight channels against eight times one | within 0.5 dB | -0.004473 dB | ss_hot |
+| dynamic range, 1 MHz mode (estimate) | at least 66 dB | 66.75 dB | ss_hot |
 | THD, 1 MHz mode | at most -60 dBc | -75.72 dBc | ss_hot |
-| THD, 250 kHz mode | at most -60 dBc | -72.43 dBc | ss_hot |
-| THD, sequences running at full scale, 1 MHz mode | at most -60 dBc | -76.12 dBc | ss_hot |
-| THD, sequences running at full scale, 250 kHz mode | at most -60 dBc | -74.55 dBc | ss_hot |
-| third harmonic, 500 kHz baseband at full scale, 1 MHz mode | none (stretch) | -65.56 dBc | ss_cold |
-| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -14.4 to 15.9 mV (mean and 3 sigma) | tt, 30 samples |
-| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -23.4 to 27.1 mV (mean and 3 sigma) | tt, 30 samples |
-| differential phase margin, 1 MHz mode | at least 55 deg | 68.21 deg | ss_cold |
-| common-mode phase margin, 1 MHz mode | at least 50 deg | 85.12 deg | ss_cold_bcs |
-| differential phase margin, 250 kHz mode | at least 55 deg | 66.52 deg | ss_cold |
-| common-mode phase margin, 250 kHz mode | at least 50 deg | 82.02 deg | ss_cold_bcs |
-| start-up to within 30 mV of vcm | at most 20 us | 1.941 us | ss_cold |
-| power, 1 MHz mode, tt | at most 2.5 mW | 1.995 mW | tt |
-| power, 250 kHz mode, tt | at most 1.2 mW | 1.044 mW | tt |
-| THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives | at most -60 dBc | -68.5 dBc | ff_cold temp=105 vdd=1.08 |
-| start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.592 us | ff_cold temp=105 vdd=1.08 |
-| I/Q pair, steered beam of I + jQ against ideal, tt | within 0.5 dB | -0.3407 dB | tt |
-| I/Q pair, steered beam of I + jQ against ideal | within 1.5 dB | -0.8941 dB | ss_cold_bcs |
-| I/Q quadrature error | within 1 deg | 0.001257 deg | ss_hot |
-| I/Q gain imbalance | within 0.08 dB | 0.0003266 dB | ss_hot |
-| I/Q image rejection, 4.5 MHz against 5.5 MHz echo | at least 40 dB | 93.24 dB | ss_hot |
-| model against transistors, beam amplitude | at most 0.3 dB | 0.05592 dB | ss_hot |
+| THD, 250 kHz mode | at most -60 dBc | -72.33 dBc | ss_hot |
+| THD, sequences running at full scale, 1 MHz mode | at most -60 dBc | -76.41 dBc | ss_hot |
+| THD, sequences running at full scale, 250 kHz mode | at most -60 dBc | -74.26 dBc | ss_hot |
+| third harmonic, 500 kHz baseband at full scale, 1 MHz mode | none (stretch) | -65.22 dBc | ss_cold |
+| output offset, 1 MHz mode, mean and 3 sigma | within 90 mV | -12.3 to 13.2 mV (mean and 3 sigma) | tt, 30 samples |
+| output offset, 250 kHz mode, mean and 3 sigma | within 90 mV | -26.5 to 26.1 mV (mean and 3 sigma) | tt, 30 samples |
+| differential phase margin, 1 MHz mode | at least 55 deg | 68 deg | ss_cold |
+| common-mode phase margin, 1 MHz mode | at least 50 deg | 85.03 deg | ss_cold_bcs |
+| differential phase margin, 250 kHz mode | at least 55 deg | 66.27 deg | ss_cold |
+| common-mode phase margin, 250 kHz mode | at least 50 deg | 82.01 deg | ss_cold_bcs |
+| start-up to within 30 mV of vcm | at most 20 us | 2.074 us | ss_cold_bcs |
+| power, 1 MHz mode, tt | at most 2.5 mW | 1.983 mW | tt |
+| power, 250 kHz mode, tt | at most 1.2 mW | 1.052 mW | tt |
+| THD, 250 kHz mode, ff, 1.08 V, 105 C, bcs passives | at most -60 dBc | -68.39 dBc | ff_cold temp=105 vdd=1.08 |
+| start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.532 us | ff_cold temp=105 vdd=1.08 |
+| I/Q pair, steered beam of I + jQ against ideal, tt | within 0.5 dB | -0.3318 dB | tt |
+| I/Q pair, steered beam of I + jQ against ideal | within 1.5 dB | -0.8866 dB | ss_cold_bcs |
+| I/Q quadrature error | within 1 deg | 0.001508 deg | ss_hot |
+| I/Q gain imbalance | within 0.08 dB | 0.0003696 dB | ss_hot |
+| I/Q image rejection, 4.5 MHz against 5.5 MHz echo | at least 40 dB | 92.04 dB | ss_hot |
+| model against transistors, beam amplitude | at most 0.3 dB | 0.05641 dB | ss_hot |
 | sequence generator bench failures | 0 | 0 | RTL, Icarus |
 | sequence generator outputs unknown after reset | 0 | 0 | RTL, Icarus |
 | sequence generator route and antenna violations | 0 | 0 | routed |
@@ -112,21 +112,26 @@ line's current into a kit copy of its load against its design ratio, both modes)
 planted layout faults. Layout plots are `doc/layout_ota.png`, `doc/layout_cmfb.png`,
 `doc/layout_commutators.png`, `doc/layout_fbnet.png` and `doc/layout_bias.png`.
 
-Figures of `signoff run signoff/core.toml` in the clean-clone CI run of commit fa6f0c4 (SIGNOFF
-PASS), extracted layouts:
+Figures of `signoff run signoff/core.toml` in the clean-clone CI run of commit d7ddd53 (SIGNOFF
+OPEN: the kit's recommended MIM total, below), extracted layouts:
 
 | figure | limit | value |
 |---|---|---|
-| DRC, kit's KLayout deck | no violation | none, all four cells |
-| LVS | match | match, all four cells |
-| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 66.66 deg worst (ss_cold); 66.66 to 71.57 deg over the four corners and both modes |
+| DRC, kit's KLayout deck | no violation | none in any cell, except the recommended rule MIM.gR over the six cells placed together (open in `signoff/pending`) |
+| LVS | match | match, all six cells |
+| differential phase margin of the drawn OTA and CMFB alone (`core_pm_dm`), 1 MHz and 250 kHz modes | at least 55 deg | 65.80 deg worst (ss_cold); 65.80 to 68.41 deg over the four corners and both modes |
 | crossed against straight transconductance of channel 0 of the drawn array (`core_commutator_balance`) | within 1 % | -0.00035 to 0.00024 % over the four corners |
-| OTA area | | 312.8 x 389.3 um, 0.122 mm2 |
-| CMFB area | | 5119 um2 |
-| commutator array area | | 321.2 x 149.8 um, 48103 um2 (I/Q array 321.2 x 141.8 um, 45533 um2) |
-| drawn area of one beamformer (OTA, CMFB, commutator array) | | 0.175 mm2 |
-| extracted wiring capacitance (Magic) | | 6516 fF (OTA), 210 fF (CMFB), 3731 fF (commutator array), 3523 fF (I/Q array) |
-| planted layout faults: an input-pair unit wired to sumn; a cross switch gated by the straight phase | caught | both caught by lvs |
+| capacitance across the summing nodes, 250 kHz mode over 1 MHz mode, of the drawn network alone (`core_fbnet_cap_ratio`) | 3.3 to 7.4 | 4.7446 to 4.7451 over the four corners |
+| each bias line's current against its design ratio, drawn bias block alone (`core_bias_lines`) | -25 to +50 % | -7.64 (ss_cold) to +29.73 % (ff_cold) over the four corners and both modes |
+| OTA area | | 312.8 x 389.3 um, 121,773 um2 |
+| CMFB area | | 5,119 um2 |
+| commutator array area | | 321.2 x 149.8 um, 48,103 um2 (I/Q array 321.2 x 141.8 um, 45,533 um2) |
+| feedback network area | | 501.7 x 442.8 um, 222,140 um2 |
+| bias block area | | 153.6 x 73.7 um, 11,326 um2 |
+| drawn area of one beamformer (all five leaves) | | 408,461 um2 (0.408 mm2) |
+| MIM in the drawn core (kit's recommended total a chip: 174,800 um2) | | 227,450 um2 |
+| extracted wiring capacitance (Magic) | | 6516 fF (OTA), 210 fF (CMFB), 3731 fF (commutator array), 3523 fF (I/Q array), 4401 fF (feedback network), 600 fF (bias block) |
+| planted layout faults: an input-pair unit wired to sumn; a cross switch gated by the straight phase; a bank unit's bottom plate off its bus | caught | all three caught by lvs |
 
 ## Use
 
@@ -144,15 +149,17 @@ Run the tests of the measurement code, the model and the sequence generator's be
     python3 -m pytest -q
 
 `make signoff` runs every bench at every corner, the model bench, the co-simulated I/Q bench, the
-sequence generator's testbench and its OpenROAD flow, and the planted faults. The whole of `.ci/run` took 50.0 minutes on 8 cores in a clean clone of commit
-fa6f0c4 with an empty HOME: about 5 minutes for the installs, builds and tests (440 passed),
-2 minutes for `signoff/core.toml`, 46 minutes (2764 s) for the benches of `signoff/skamix.toml`
-and 42 s for its planted faults. That is over the 30 minutes aimed at. The benches' CPU time sets
-the pace: the co-simulated I/Q bench takes 13 to 15 minutes of CPU a corner and signoff started
-it 38 minutes into this run, after the model bench (about 10 minutes a corner, five transistor
-runs each) and the running benches, and the drawn arrays' new driver made every transient about
-1.5 times slower (scratch decks at tt, design notes). The model's planted fault now reruns a 25 s fit instead of the
-whole model bench, which took the faults from 12 minutes to 42 s.
+sequence generator's testbench and its OpenROAD flow, and the planted faults. The whole of
+`.ci/run` took 29.9 minutes on 8 cores in a clean clone of commit d7ddd53 with an empty HOME. The
+installs and the builds (four at a time) took 36 s. Then three jobs ran side by side: the tests
+(452 passed in 92 s), `signoff/core.toml` (1.9 minutes, faults 41 s) and `signoff/skamix.toml`
+(1714 s of benches and 44 s of planted faults). By the run folders' file times, the locked rows'
+benches started first, the last of them 11.5 minutes in, among them the 30 offset samples (37 to
+44 s each) and the model bench (3.0 to 3.7 minutes a corner). The co-simulated I/Q bench started 11.6 minutes in
+and took 13 to 15 minutes a corner, so it sets the pace, and the running, matching and I/Q
+matching benches filled the other cores until 29.2 minutes. The sequence generator's flow ran
+from 11.5 to 22.2 minutes. The cuts that took CI from the 50.0 minutes of commit fa6f0c4 are in
+the design notes (CI at 50 minutes with the drawn arrays).
 `make datasheet RUN="..."` remakes the datasheet's tables and plots from that run (needs
 matplotlib). The sequence generator's parts also run alone: `bash benches/seqgen.sh` (Icarus,
 about 10 s) and `bash flow/seqgen.sh` (the stock flow into `build/flow/seqgen`, about 7 minutes on
