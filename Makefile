@@ -108,7 +108,7 @@ datasheet: plots
 
 # long sweep on the model: the beam pattern over every steering step, both modes, parameters fitted at tt
 .PHONY: sweep
-sweep: netlists model
+sweep: netlists extracted model
 	-signoff sim signoff/skamix.toml model --corner tt --out $(SWEEP_DIR)/model
 	python3 doc/beam_pattern.py $(SWEEP_DIR)/model/spec/model/tt --command "make sweep"
 
@@ -124,15 +124,15 @@ commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 # signoff sim exits 1 on a missed row as well as on a failed run, so its status is ignored
 # and the generator records both, then fails the target if anything missed
 .PHONY: crossings mismatch
-crossings: netlists model
-	-signoff sim sweeps/crossings.toml $(SWEEP_BENCHES) --schematic --corner $(call commas,$(CROSSINGS)) -j 4 --out $(SWEEP_DIR)/crossings
+crossings: netlists extracted model
+	-signoff sim sweeps/crossings.toml $(SWEEP_BENCHES) --corner $(call commas,$(CROSSINGS)) -j 4 --out $(SWEEP_DIR)/crossings
 	python3 doc/crossings.py sweeps/crossings.toml $(SWEEP_DIR)/crossings/spec/values.csv \
 		--corners $(call commas,$(CROSSINGS)) --benches $(call commas,$(SWEEP_BENCHES))
 
-mismatch: netlists model
+mismatch: netlists extracted model
 	-signoff sim signoff/skamix.toml offset --corner $(call commas,$(MISMATCH_CORNERS)) --samples 30 -j 4 \
 		--out $(SWEEP_DIR)/offset
 	-signoff sim signoff/skamix.toml matching --corner tt --samples 30 -j 4 --out $(SWEEP_DIR)/matching
 	python3 doc/mismatch.py signoff/skamix.toml --offset $(SWEEP_DIR)/offset/spec/values.csv \
 		--matching $(SWEEP_DIR)/matching/spec/values.csv --corners $(call commas,$(MISMATCH_CORNERS)) \
-		--view "the OTA and CMFB extracted from their layouts and the other cells from their schematics"
+		--view "every leaf extracted from its layout"

@@ -65,7 +65,8 @@ def page(config, value_files, corners, benches, command, source):
     missing = [corner for corner in corners if corner not in known]
     if missing:
         raise MeasurementError(f"{config}: no corner named {', '.join(missing)}")
-    netlists = sorted({value.netlist for value in values})
+    # signoff's 'configured' means the configuration's extracted netlists wherever a cell has a layout
+    netlists = sorted({"extracted" if value.netlist == "configured" else value.netlist for value in values})
 
     body, missed = [], []
     for corner in corners:

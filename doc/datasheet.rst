@@ -256,9 +256,8 @@ the same run gives an untrimmed output offset of -12.3 to 13.2 mV in the 1 MHz m
 -10.4 to 12.7 mV and -18.9 to 21.9 mV of the commutator with the old driver (commit 7e2ff69,
 design notes). The offset bench's records end one microsecond after each mode's settle (2 and
 3 us), with a 4 ns largest step. ``make mismatch`` also runs the offset bench at ss_cold and ff_cold
-(``doc/mismatch.rst``, last run on the circuit of 7e2ff69, before the commutator array was
-drawn): three sigma was at most 11.6 mV in the 1 MHz mode and 20.4 mV in the 250 kHz mode over
-the three corners then.
+(``doc/mismatch.rst``, last run after commit a891635 with every leaf extracted): three sigma is
+at most 13.1 mV in the 1 MHz mode and 26.3 mV in the 250 kHz mode over the three corners.
 
 Behavioural model
 -----------------
@@ -324,15 +323,16 @@ every 5 ns step of the 40-step period of the 5 MHz sequences, in both modes
 (``doc/beam_pattern.py``). A plane-wave echo at 5.5 MHz reaches channel k 4k steps late, and
 channel k's sequence is delayed by k times the steering step. Each point is the 500 kHz baseband
 amplitude against the largest of its mode. The recorded result is ``doc/beam_pattern.txt``.
-In the sweep at commit 518cafe (the model fitted to the circuit with the commutator arrays, OTA
-and CMFB extracted) the main lobe peaks at step 4 (20 ns a channel, the echo's own lag) and
+In the sweep after commit a891635 (the model fitted to the circuit with every leaf extracted) the
+main lobe peaks at step 4 (20 ns a channel, the echo's own lag) and
 falls by 0.11 dB at step 5, since the ideal peak lies between them at 4.4 steps. The highest
 sidelobes read -13.0 dB at step 12 and -12.8 dB at step 37, and every point of both modes lies
 within 0.01 dB of the ideal eight-element array factor. In the 250 kHz mode the 500 kHz
 baseband sits above the passband, so its amplitudes are about 11 dB lower and its pattern is the
-same. The 80 model runs of 16 us took 147 s of CPU time, where the transistors took 191 s for
-one 6 us run of the beam bench at tt and the model 0.79 s for the same run (model bench of the
-sweep), so the sweep on transistors would take about 9 hours of CPU time.
+same. The 80 model runs of 16 us took 171 s of CPU time, where the transistors took 117 s for
+one 4 us run of the beam bench at tt and the model 0.62 s for the same run (model bench of the
+sweep), so the sweep on transistors would take about 10 hours of CPU time (four times 117 s a
+run).
 
 .. image:: beam_pattern_iq.png
 
@@ -342,7 +342,7 @@ instances of the fitted model, the Q one on sequences a quarter period ahead) an
 mode, and the image rejection, I + jQ at +500 kHz over I + jQ at -500 kHz. The pattern lies
 within 0.01 dB of the ideal array factor in both modes. The image rejection reads 88 to 147 dB
 in the 1 MHz mode and 65 to 104 dB in the 250 kHz mode. The two model instances are identical,
-so these figures measure only timing and integration residue. The pair's 80 runs took 256 s of
+so these figures measure only timing and integration residue. The pair's 80 runs took 287 s of
 CPU time.
 
 Sequence generator
@@ -589,7 +589,8 @@ The filter cutoff moves with the rsil corner and temperature (about 0.8 to 1.6 M
 row of dynamic range (69 dB) is missed at ss_hot and tt and listed in ``signoff/pending`` with
 its figures. The THD stretch rows (-70 dBc) are met in both modes at every corner of the
 sign-off, with the sequences held and running. At three crossings of the low supply and the hot
-end outside CI the 250 kHz mode reads -68.6 to -70.0 dBc (``doc/crossings.rst``). At full scale the third harmonic of a baseband at the upper end of the band reads
+end outside CI the 250 kHz mode reads -68.4 to -69.9 dBc (``doc/crossings.rst``, every leaf
+extracted). At full scale the third harmonic of a baseband at the upper end of the band reads
 -65.5 dBc, because the loop gain there is small.
 
 The core's MIM area is over the kit's recommended total a chip (MIM.gR), a rule that no drawing

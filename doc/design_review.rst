@@ -197,8 +197,8 @@ below, and the changes that drawing the OTA and CMFB brought, were checked in th
        16 um class-A stage (design notes, three attempts).
      - Row ``thd_250k_crossing`` (ff_cold at 1.08 V and 105 C), and every row at the project
        corner ``ss_cold_bcs`` (ss, 1.08 V, -40 C, bcs passives, which an ``at`` condition cannot
-       set), both on the extracted OTA and CMFB in ``signoff run signoff/skamix.toml``; the
-       other crossings in ``doc/crossings.rst`` (schematic, outside CI).
+       set), both with every leaf extracted in ``signoff run signoff/skamix.toml``; the other
+       crossings in ``doc/crossings.rst`` (every leaf extracted, outside CI).
    * - F2
      - The class-A loads (2 um) were mirrored from a 4 um diode, so their current did not
        track over process.

@@ -72,6 +72,15 @@ def test_crossing_page_lists_every_run_and_its_source():
     assert "     - 1.08 V" in text and "     - bcs" in text and "     - typical" in text
 
 
+def test_crossing_page_names_the_netlists_that_the_runs_held(tmp_path):
+    text, _ = crossings.page(CONFIG, [CASES / "sweep_crossings.csv"], CROSSINGS, BENCHES, "make crossings", "")
+    assert "on the schematic netlists" in " ".join(text.split())
+    extracted = tmp_path / "extracted.csv"
+    extracted.write_text((CASES / "sweep_crossings.csv").read_text().replace(",schematic", ",configured"))
+    text, _ = crossings.page(CONFIG, [extracted], CROSSINGS, BENCHES, "make crossings", "")
+    assert "on the extracted netlists" in " ".join(text.split()) and "configured" not in text
+
+
 def test_crossing_unknown_corner_or_bench_fails():
     with pytest.raises(MeasurementError):
         crossings.page(CONFIG, [CASES / "sweep_crossings.csv"], ["nocorner"], BENCHES, "make crossings", "")

@@ -168,15 +168,15 @@ three cores). The I/Q pair runs alone as `make cosim` and
 
 Three sweeps stay outside CI. `make sweep` fits the model at tt and runs it over every steering
 step in both modes, for the single beamformer and for the I/Q model pair, and writes
-`doc/beam_pattern.txt`, `doc/beam_pattern_iq.txt` and their plots (12 minutes, 19 minutes of CPU,
-at commit 518cafe while a CI run shared the machine). `make crossings` runs the shortest bench of
-each block at ten crossings of process, supply, temperature and passives on the schematics and
-writes `doc/crossings.rst`, and `make mismatch` runs the offset bench with 30 samples at tt,
-ss_cold and ff_cold and the channel-matching bench and writes `doc/mismatch.rst`. Each exits
-non-zero when a run fails or a figure misses, after writing its table. The crossing and mismatch
-pages were last written on the circuit of 7e2ff69, before the commutator array was drawn and its
-driver changed (both exited 0, about 20 and 26 minutes on 8 cores run together), and were not
-rerun since.
+`doc/beam_pattern.txt`, `doc/beam_pattern_iq.txt` and their plots (8 minutes, after commit
+a891635 with every leaf extracted). `make crossings` runs the shortest bench of each block at ten
+crossings of process, supply, temperature and passives with every leaf extracted and writes
+`doc/crossings.rst`, and `make mismatch` runs the offset bench with 30 samples at tt, ss_cold and
+ff_cold and the channel-matching bench and writes `doc/mismatch.rst`. Each exits non-zero when a
+run fails or a figure misses, after writing its table. Both pages were last written on the circuit
+of a891635 with the changes of the next commit to the Makefile and `doc/crossings.py` (both exited
+0, 21 and 18 minutes on 8 cores run together). Every row held at every crossing; the stretch rows
+of dynamic range and of THD in the 250 kHz mode missed at some, as `signoff/pending` lists.
 
 ## Required tools
 
