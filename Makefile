@@ -25,11 +25,12 @@ build/xschem:
 	mkdir -p $@
 
 # xschem can exit without a netlist when its user folder is missing, so the
-# folder is created first and the output is checked
+# folder is created first and the output is checked. The kit's xschemrc takes its
+# library paths from PDK when that is set, so it is pinned to this kit.
 build/xschem/%.spice: xschem/%.sch | build/xschem kit
 	mkdir -p "$(HOME)/.xschem"
 	rm -f $@
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 		-o $(@D) -N $(@F) $<
 	test -s $@
 

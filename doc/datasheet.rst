@@ -230,8 +230,9 @@ out of the band when every multiple of fs lies more than 2 B from 2 fseq (and fs
 For fseq = 5 MHz that leaves, in the 1 MHz mode, fs from 6 to 8 MS/s or above 12 MS/s, and in the
 250 kHz mode, among others, 2.1 to 2.375, 2.625 to 3.17, 3.5 to 4.75 and 5.25 to 9.5 MS/s or
 above 10.5 MS/s (bounds excluded). A rate that divides 2 fseq, such as 2, 2.5 or 5 MS/s, folds
-10.1 MHz onto 100 kHz in either mode. The rule moves with fseq, and the images near 4 fseq, some
-18 dB lower, set the next limit.
+10.1 MHz onto 100 kHz in either mode. The rule moves with fseq, and the images near 4 fseq set the
+next limit (20.1 MHz at -52.3 dBc at tt in the 1 MHz mode, 17.7 dB under the first image, in the
+tt record of ``running_1m`` of the same run).
 
 Operating point
 ---------------

@@ -630,7 +630,7 @@ corner:
 * builds run four at a time (28 s), and the tests run beside the two sign-offs.
 
 The first clean-clone run with these cuts (0486f88) took 34.0 minutes and lost an operating point
-(next note). The run of d7ddd53 took 29.9 minutes: 36 s for the installs and builds, then the
+(see Operating points lost with every leaf extracted). The run of d7ddd53 took 29.9 minutes: 36 s for the installs and builds, then the
 tests (92 s), ``signoff/core.toml`` (1.9 minutes) and ``signoff/skamix.toml`` (1714 s of benches,
 44 s of planted faults) side by side. The I/Q bench started 11.6 minutes in and ended at 27.6,
 so it still sets the pace.
@@ -665,9 +665,9 @@ recommended total of 174,800 um2 of MIM a chip, which signoff checks over all dr
 together: the network holds 168,100 um2 (16,100 of it dummies), the OTA's Miller capacitors
 58,100 um2 and the CMFB 1,250 um2, 227,450 um2 in all. Without any dummy the total would still be
 211,350 um2. Scaling every resistor of the signal path up and the network's capacitors down by k
-leaves the Miller capacitors as they are, so the network must shrink by a third: k = 1.46 with
-the dummy ring, k = 1.32 without it. By the noise shares at ss_hot (resistors 84.3 uV, transistors
-99.1 uV, ``signoff sim`` of the noise bench with every leaf extracted) the resistors' noise grows
+leaves the Miller capacitors as they are, so the network must shrink by 31 % with the dummy ring
+(k = 1.46) or by 24 % without it (k = 1.32). By the noise shares at ss_hot (resistors 84.3 uV, transistors
+99.1 uV in the CI run of d7ddd53, every leaf extracted) the resistors' noise grows
 as the square root of k, which takes the dynamic range from 66.75 dB to 65.97 dB with the ring
 and to 66.19 dB without it. That would trade the matching or all but 0.2 dB of the margin, and
 redraw R1 in both arrays, so it was not tried. The rule is open in ``signoff/pending`` (review
@@ -679,7 +679,8 @@ Operating points lost with every leaf extracted
 The first clean-clone CI run with all five leaves extracted (0486f88) found no operating point for
 ``loop_1m`` at ss_cold: dynamic and true gmin stepping and source stepping failed, and so did the
 transient fallback, so ``pm_dm_1m`` and ``pm_cm_1m`` had no value there. With either the bias
-block or the feedback network simulated from its schematic the same run converged (68.00 degrees).
+block or the feedback network simulated from its schematic the same run converged (68.00 and
+68.25 degrees).
 In the same CI run mismatch sample 24 of the offset bench reached its operating point only by the
 transient fallback. Fix: ``.nodeset`` of the outputs at 0.6 V and the summing nodes at 0.32 V in
 the benches' DUT and open-loop fixtures. ``loop_1m`` at ss_cold then converged (68.00 degrees,

@@ -204,7 +204,7 @@ of dynamic range and of THD in the 250 kHz mode missed at some, as `signoff/pend
 | `model/skamix.va` | Verilog-A behavioural model, compiled by OpenVAF (`make model`) |
 | `rtl/seqgen.sv` | sequence generator; `benches/seqgen_cosim.sv` wraps it for the co-simulation (`make cosim`) |
 | `flow/` | configuration and script of the sequence generator's OpenROAD flow, its report reader |
-| `layout/` | layout scripts of the OTA, CMFB and commutator arrays, and the finger merge and capacitor fold of their extracted netlists |
+| `layout/` | layout scripts of every leaf (OTA, CMFB, commutator arrays, feedback network, bias block), and the finger merge and capacitor fold of their extracted netlists |
 | `benches/` | ngspice decks, one figure set each, their shared fixture, and the sequence generator's Icarus testbench |
 | `skamix_meas/` | measurement code run after the decks (`python3 -m skamix_meas.post BENCH`) and the model bench (`python3 -m skamix_meas.model`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
