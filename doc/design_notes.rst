@@ -633,7 +633,8 @@ The first clean-clone run with these cuts (0486f88) took 34.0 minutes and lost a
 (see Operating points lost with every leaf extracted). The run of d7ddd53 took 29.9 minutes: 36 s for the installs and builds, then the
 tests (92 s), ``signoff/core.toml`` (1.9 minutes) and ``signoff/skamix.toml`` (1714 s of benches,
 44 s of planted faults) side by side. The I/Q bench started 11.6 minutes in and ended at 27.6,
-so it still sets the pace.
+so it still sets the pace. Runs of e730b17 and b72defd, with the same benches and figures, took
+30.0 and 34.9 minutes; in the slower one the I/Q runs took 17 to 18 minutes each.
 
 Feedback network layout
 -----------------------

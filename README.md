@@ -158,8 +158,11 @@ benches started first, the last of them 11.5 minutes in, among them the 30 offse
 44 s each) and the model bench (3.0 to 3.7 minutes a corner). The co-simulated I/Q bench started 11.6 minutes in
 and took 13 to 15 minutes a corner, so it sets the pace, and the running, matching and I/Q
 matching benches filled the other cores until 29.2 minutes. The sequence generator's flow ran
-from 11.5 to 22.2 minutes. The cuts that took CI from the 50.0 minutes of commit fa6f0c4 are in
-the design notes (CI at 50 minutes with the drawn arrays).
+from 11.5 to 22.2 minutes. Two later clean-clone runs with the same benches (e730b17 and b72defd,
+identical figures) took 30.0 and 34.9 minutes; in the slower one each I/Q run took 17 to 18
+minutes instead of 13 to 15, so the time varies with the machine by about a sixth. The cuts that
+took CI from the 50.0 minutes of commit fa6f0c4 are in the design notes (CI at 50 minutes with
+the drawn arrays).
 `make datasheet RUN="..."` remakes the datasheet's tables and plots from that run (needs
 matplotlib). The sequence generator's parts also run alone: `bash benches/seqgen.sh` (Icarus,
 about 10 s) and `bash flow/seqgen.sh` (the stock flow into `build/flow/seqgen`, about 7 minutes on
