@@ -32,7 +32,6 @@ MODES = {"1m": 1, "250k": 0}
 NOISE_BAND = (1e3, 1e6)
 LOW_BAND = (1e3, 30e3)
 FLICKER_HZ = 1e3
-BEAM_WINDOW = WINDOW
 INCLUDES = {"../netlist/skamix.spice": "netlist", "fixture.spice": "fixture", "dut.spice": "dut"}
 CHANNELS = 8
 STEP_S = 5e-9
@@ -411,11 +410,11 @@ class Bench:
                          for mode in MODES]
                       + [("beam_model", self.deck("beam", model=True), ["beam.txt"]),
                          ("iq_model", self.iq_deck(), [IQ_OUTPUT])])
-        transistors, _ = baseband(self.folder / "beam" / "beam.txt", *BEAM_WINDOW)
-        model, _ = baseband(self.folder / "beam_model" / "beam.txt", *BEAM_WINDOW)
+        transistors, _ = baseband(self.folder / "beam" / "beam.txt", *WINDOW)
+        model, _ = baseband(self.folder / "beam_model" / "beam.txt", *WINDOW)
         figures = {"amplitude_error_db": amplitude_error_db(model, transistors),
                    "transistor_mv": transistors * 1e3, "model_mv": model * 1e3}
-        iq = iq_figures(self.folder / "iq_model" / IQ_OUTPUT, *BEAM_WINDOW, beam_ideal(), model)
+        iq = iq_figures(self.folder / "iq_model" / IQ_OUTPUT, *WINDOW, beam_ideal(), model)
         figures.update({f"model_iq_{name}": value for name, value in iq.items()})
         for mode, values in parameters.items():
             figures.update({f"g_{mode}": values["g"], f"f3_{mode}_khz": biquad_cutoff(values["fn"], values["q"]) / 1e3,
