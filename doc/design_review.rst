@@ -581,7 +581,7 @@ Review of the running-linearity landing
 ---------------------------------------
 
 Three cases were read from the landing of the running benches and worked once the commutator
-array was drawn. The last row is a case that drawing the feedback network brought up.
+array was drawn. The L rows are later cases: drawing the feedback network, and the results table.
 
 .. list-table::
    :header-rows: 1
@@ -636,3 +636,9 @@ array was drawn. The last row is a case that drawing the feedback network brough
        by 1.32 at about 0.56 dB (design notes). A slow-mode bank in another device, or less Miller
        capacitance against the phase margin, would take a new architecture.
      - ``signoff/core.toml`` drc, open in ``signoff/pending``.
+   * - L2
+     - The results table gave the pair 92 dB of image rejection, though its branches are one
+       netlist without mismatch.
+     - minor
+     - Rows labelled as of identical branches; the datasheet estimates about 50 dB.
+     - ``doc/tables.py`` and its tests.

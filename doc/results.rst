@@ -272,7 +272,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
      - -0.8866
      - -
    * - iq_quadrature
-     - extracted I/Q pair with the RTL in Icarus
+     - extracted I/Q pair with the RTL in Icarus, identical branches (no mismatch)
      - deg
      - 0.0002116
      - 0.001508
@@ -281,7 +281,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
      - 3.475e-05
      - -
    * - iq_imbalance
-     - extracted I/Q pair with the RTL in Icarus
+     - extracted I/Q pair with the RTL in Icarus, identical branches (no mismatch)
      - dB
      - 9.309e-06
      - 0.0003696
@@ -290,7 +290,7 @@ The sequence generator's rows are logic runs, which no analog corner bears, and 
      - 1.062e-06
      - -
    * - iq_image_rejection
-     - extracted I/Q pair with the RTL in Icarus
+     - extracted I/Q pair with the RTL in Icarus, identical branches (no mismatch)
      - dB
      - 114.3
      - 92.04

@@ -42,9 +42,10 @@ SUMMARY = [
     ("startup_crossing", "start-up, ff, 1.08 V, 105 C, bcs passives", "at most 20 us", "max"),
     ("iq_error_typical", "I/Q pair, steered beam of I + jQ against ideal, tt", "within 0.5 dB", "abs"),
     ("iq_error", "I/Q pair, steered beam of I + jQ against ideal", "within 1.5 dB", "abs"),
-    ("iq_quadrature", "I/Q quadrature error", "within 1 deg", "abs"),
-    ("iq_imbalance", "I/Q gain imbalance", "within 0.08 dB", "abs"),
-    ("iq_image_rejection", "I/Q image rejection, 4.5 MHz against 5.5 MHz echo", "at least 40 dB", "min"),
+    ("iq_quadrature", "I/Q quadrature error of identical branches (no mismatch)", "within 1 deg", "abs"),
+    ("iq_imbalance", "I/Q gain imbalance of identical branches (no mismatch)", "within 0.08 dB", "abs"),
+    ("iq_image_rejection", "I/Q image rejection of identical branches (no mismatch), 4.5 MHz against 5.5 MHz echo",
+     "at least 40 dB", "min"),
     ("model_agreement", "model against transistors, beam amplitude", "at most 0.3 dB", "max"),
     ("seqgen_bench", "sequence generator bench failures", "0", "max"),
     ("seqgen_reset", "sequence generator outputs unknown after reset", "0", "max"),
@@ -64,6 +65,11 @@ VIEW = ("the commutator arrays, OTA, CMFB, feedback network and bias block extra
 VIEWS = {"model": "model and transistors", "seqgen": "RTL, Icarus", "seqgen_flow": "routed, OpenROAD",
          "iq": "extracted I/Q pair with the RTL in Icarus", "iq_match": "extracted I/Q pair"}
 CIRCUIT_VIEW = "extracted core"
+
+# rows whose view says more than their bench's: the co-simulated pair's branches are one netlist twice,
+# so these figures carry no mismatch
+ROW_VIEWS = {row: VIEWS["iq"] + ", identical branches (no mismatch)"
+             for row in ("iq_quadrature", "iq_imbalance", "iq_image_rejection")}
 
 
 def read(path):
@@ -161,7 +167,8 @@ def full(values, units, run, corners, benches):
     for row in values:
         if row not in benches:
             raise MeasurementError(f"row {row} is not in the configuration")
-        lines += [f"   * - {row}", f"     - {VIEWS.get(benches[row], CIRCUIT_VIEW)}", f"     - {units.get(row, '') or '-'}"]
+        view = ROW_VIEWS.get(row, VIEWS.get(benches[row], CIRCUIT_VIEW))
+        lines += [f"   * - {row}", f"     - {view}", f"     - {units.get(row, '') or '-'}"]
         for corner in corners:
             numbers = values[row].get(corner, [])
             lines.append("     - " + (", ".join(f"{number:.4g}" for number in numbers) or "-"))

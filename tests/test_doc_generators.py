@@ -215,6 +215,16 @@ def test_tables_full_names_the_view_of_model_and_logic_rows():
         tables.full(values, {}, "run X", ["tt"], {"model_agreement": "model"})
 
 
+def test_tables_say_the_co_simulated_pair_has_identical_branches():
+    values = {"iq_image_rejection": {"ss_hot": [92.04]}, "iq_error": {"tt": [-0.33]}}
+    units = {"iq_image_rejection": "dB", "iq_error": "dB"}
+    text = tables.full(values, units, "run X", ["tt", "ss_hot"], {row: "iq" for row in values})
+    assert "   * - iq_image_rejection\n     - extracted I/Q pair with the RTL in Icarus, identical branches" in text
+    assert "   * - iq_error\n     - extracted I/Q pair with the RTL in Icarus\n" in text
+    assert "| I/Q image rejection of identical branches (no mismatch), 4.5 MHz against 5.5 MHz echo | at least 40 dB" \
+        " | 92.04 dB | ss_hot |" in tables.summary(values, units, "run X")
+
+
 def margin_block(text, row):
     return [line.strip() for line in text[text.index(f"   * - {row}\n"):].split("   * - ")[1].splitlines()]
 

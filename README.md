@@ -42,6 +42,8 @@ baseband sits at the upper end of the band. Two rows run the thd_250k and startu
 bcs passives, 1.08 V and 105 C: a crossing near the THD limit, and one where start-up failed
 before the common-mode fix in the design notes. The I/Q rows run the I/Q pair on a steered
 5.5 MHz echo at 50 mVpp with its sequences from the generator's RTL, co-simulated in Icarus.
+Their branches are one netlist twice, so quadrature, imbalance and image rejection check the logic
+and wiring only; with mismatch the datasheet estimates about 50 dB of image rejection.
 
 <!-- results: written by doc/tables.py from signoff run signoff/skamix.toml (clean-clone CI run of commit d7ddd53, 2026-12-21); do not edit by hand -->
 
@@ -71,9 +73,9 @@ before the common-mode fix in the design notes. The I/Q rows run the I/Q pair on
 | start-up, ff, 1.08 V, 105 C, bcs passives | at most 20 us | 1.532 us | ff_cold temp=105 vdd=1.08 |
 | I/Q pair, steered beam of I + jQ against ideal, tt | within 0.5 dB | -0.3318 dB | tt |
 | I/Q pair, steered beam of I + jQ against ideal | within 1.5 dB | -0.8866 dB | ss_cold_bcs |
-| I/Q quadrature error | within 1 deg | 0.001508 deg | ss_hot |
-| I/Q gain imbalance | within 0.08 dB | 0.0003696 dB | ss_hot |
-| I/Q image rejection, 4.5 MHz against 5.5 MHz echo | at least 40 dB | 92.04 dB | ss_hot |
+| I/Q quadrature error of identical branches (no mismatch) | within 1 deg | 0.001508 deg | ss_hot |
+| I/Q gain imbalance of identical branches (no mismatch) | within 0.08 dB | 0.0003696 dB | ss_hot |
+| I/Q image rejection of identical branches (no mismatch), 4.5 MHz against 5.5 MHz echo | at least 40 dB | 92.04 dB | ss_hot |
 | model against transistors, beam amplitude | at most 0.3 dB | 0.05641 dB | ss_hot |
 | sequence generator bench failures | 0 | 0 | RTL, Icarus |
 | sequence generator outputs unknown after reset | 0 | 0 | RTL, Icarus |
